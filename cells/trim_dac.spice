@@ -1,0 +1,92 @@
+* ------------------------------------------------------------------------------
+* trim_dac.spice -- 5-bit offset trim DAC, switched-capacitor reference
+* ------------------------------------------------------------------------------
+.subckt trim_dac vdda vssa vddd vssd vrefp vrefn p1 p1b p2 p2b t4 t3 t2 t1 t0 half outp outn dump
+
+* ------------------------------------------------------------------------------
+* Reference charge pump
+* ------------------------------------------------------------------------------
+* The bottom plate swings vrefp to vrefn. The top plate is never left near
+* mid-rail, so plain NMOS switches are enough on that side.
+xcref  top    bot    sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
+xsx    top    p2     x      vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsr    top    p1     rep    vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xspn   bot    p1     vrefp  vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspp   bot    p1b    vrefp  vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnn   bot    p2     vrefn  vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnp   bot    p2b    vrefn  vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Common-gate pair and replica
+* ------------------------------------------------------------------------------
+* xma takes the pump current out of x. xmr carries the same current at the
+* same density into rep, so rep tracks x and the charge per cycle stays
+* Cref (vrefp - vrefn) without an amplifier.
+xma    gp0    vg     x      vssa sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr    dr     vg     rep    vssa sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpr    dr     dr     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+xsink  rep    gn     vssa   vssa sky130_fd_pr__nfet_01v8 w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xleak  rep    vg     vssa   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=40   ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* filter caps
+xcx    vdda   x      vdda   vdda sky130_fd_pr__pfet_01v8 w=20   l=20   ad=5.8  as=5.8  pd=40.6 ps=40.6
+xcr    vdda   rep    vdda   vdda sky130_fd_pr__pfet_01v8 w=20   l=20   ad=5.8  as=5.8  pd=40.6 ps=40.6
+
+* cascode gate bias
+xbias  vg     vssa   vdda   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=100  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg    vg     vg     vssa   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Mirror master, filter and sink branch
+* ------------------------------------------------------------------------------
+xp0    gp0    gp0    vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+xrf    gp0    vdda   gp     vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb    gn     gp0    vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xnd    gn     gn     vssa   vssa sky130_fd_pr__nfet_01v8 w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Output cells
+* ------------------------------------------------------------------------------
+* Unit is 1/32 of the pump current. Copies made with m share one mismatch draw.
+xu4    d4     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xu3    d3     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xu2    d2     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xu1    d1     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xu0    d0     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuh1   dh1    gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuh2   dh     gp     dh1    vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuf    df     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=1    l=10   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+
+* ------------------------------------------------------------------------------
+* Steering switches
+* ------------------------------------------------------------------------------
+xo4    d4     t4     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo3    d3     t3     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo2    d2     t2     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1    d1     t1     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo0    d0     t0     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoh    dh     half   outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xof    df     vddd   outn   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xd4    d4     t4b    dump   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3    d3     t3b    dump   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2    d2     t2b    dump   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1    d1     t1b    dump   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd0    d0     t0b    dump   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdh    dh     halfb  dump   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* code inverters
+xi4n   t4b    t4     vssd   vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi4p   t4b    t4     vddd   vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi3n   t3b    t3     vssd   vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p   t3b    t3     vddd   vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi2n   t2b    t2     vssd   vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p   t2b    t2     vddd   vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi1n   t1b    t1     vssd   vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p   t1b    t1     vddd   vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi0n   t0b    t0     vssd   vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0p   t0b    t0     vddd   vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xihn   halfb  half   vssd   vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xihp   halfb  half   vddd   vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+.ends
