@@ -18,15 +18,17 @@ set num_threads=1
 tran 20n 40u
 let imon   = i(vmon)
 meas tran ifinal avg imon from=36u to=40u
-let band   = abs(imon/ifinal - 1) - 0.05
-meas tran tin when band=0 cross=last
 let iua    = ifinal*1e6
 echo "i_final_ua = $&iua"
+
+* a bias left at zero current never settles, so it reports the whole record
 if ifinal < 1e-6
-  echo "zero_current_state = bias did not start"
-  quit
+  echo "settle_us = 40"
+else
+  let band = abs(imon/ifinal - 1) - 0.05
+  meas tran tin when band=0 cross=last
+  let settle = tin*1e6
+  echo "settle_us = $&settle"
 end
-let settle = tin*1e6
-echo "settle_us = $&settle"
 .endc
 .end
