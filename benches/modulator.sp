@@ -39,11 +39,11 @@ cb2    bit2  0 10f
 
 .control
 set num_threads=1
-save bit1 bit2 i(vdda) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.latch xdut.q xdut.qb
+save bit1 bit2 vddd i(vdda) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.latch xdut.q xdut.qb
 tran 0.5n 78.125u 0 1n
 
 * densities over the last 90 cycles of each segment, y = 2 v/vddd - 1
-let vd = vddd[0]
+meas tran vd avg v(vddd) from=3.90625u to=78.125u
 meas tran b1z avg v(bit1) from=3.90625u   to=39.0625u
 meas tran b2z avg v(bit2) from=3.90625u   to=39.0625u
 meas tran b1h avg v(bit1) from=42.96875u  to=78.125u

@@ -26,21 +26,21 @@ xma    gp0    vg     x      vssa sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32 a
 xmr    dr     vg     rep    vssa sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpr    dr     dr     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=32
 xsink  rep    gn     vssa   vssa sky130_fd_pr__nfet_01v8 w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-xl1    rep    vg     l1     vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl2    l1     vg     l2     vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl3    l2     vg     l3     vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xl4    l3     vg     vssa   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl1    rep    vg     l1     vssa sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xl2    l1     vg     l2     vssa sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xl3    l2     vg     l3     vssa sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xl4    l3     vg     vssa   vssa sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * filter caps
 xcx    vdda   x      vdda   vdda sky130_fd_pr__pfet_01v8 w=20   l=20   ad=5.8  as=5.8  pd=40.6 ps=40.6
 xcr    vdda   rep    vdda   vdda sky130_fd_pr__pfet_01v8 w=20   l=20   ad=5.8  as=5.8  pd=40.6 ps=40.6
 
 * cascode gate bias
-xb1    b1     vssa   vdda   vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb2    b2     vssa   b1     vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb3    b3     vssa   b2     vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb4    vg     vssa   b3     vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg    vg     vg     vssa   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1    b1     vssa   vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xb2    b2     vssa   b1     vdda sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xb3    b3     vssa   b2     vdda sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xb4    vg     vssa   b3     vdda sky130_fd_pr__pfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmg    vg     vg     vssa   vssa sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Mirror master, filter and sink branch
