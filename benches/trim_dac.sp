@@ -22,14 +22,14 @@ vp2    p2     0 pulse(0 {vddd} 195.8n 1n 1n 188.3n {per})
 vp2b   p2b    0 pulse({vddd} 0 195.8n 1n 1n 188.3n {per})
 
 * code sequence
-* Code 16 holds until 40.625 us while the reference settles, then one code
+* Code 16 holds until 50 us while the reference settles, then one code
 * every 8 master cycles: 16, 0, 8, 15, 17, 24, 31, 16 with half set.
-vt4    t4     0 pwl(0 {vddd} 43.75u {vddd} 43.751u 0 53.125u 0 53.126u {vddd})
-vt3    t3     0 pwl(0 0 46.875u 0 46.876u {vddd} 53.125u {vddd} 53.126u 0 56.25u 0 56.251u {vddd} 62.5u {vddd} 62.501u 0)
-vt2    t2     0 pwl(0 0 50u 0 50.001u {vddd} 53.125u {vddd} 53.126u 0 59.375u 0 59.376u {vddd} 62.5u {vddd} 62.501u 0)
-vt1    t1     0 pwl(0 0 50u 0 50.001u {vddd} 53.125u {vddd} 53.126u 0 59.375u 0 59.376u {vddd} 62.5u {vddd} 62.501u 0)
-vt0    t0     0 pwl(0 0 50u 0 50.001u {vddd} 56.25u {vddd} 56.251u 0 59.375u 0 59.376u {vddd} 62.5u {vddd} 62.501u 0)
-vhalf  half   0 pwl(0 0 62.5u 0 62.501u {vddd})
+vt4    t4     0 pwl(0 {vddd} 53.125u {vddd} 53.126u 0 62.5u 0 62.501u {vddd})
+vt3    t3     0 pwl(0 0 56.25u 0 56.251u {vddd} 62.5u {vddd} 62.501u 0 65.625u 0 65.626u {vddd} 71.875u {vddd} 71.876u 0)
+vt2    t2     0 pwl(0 0 59.375u 0 59.376u {vddd} 62.5u {vddd} 62.501u 0 68.75u 0 68.751u {vddd} 71.875u {vddd} 71.876u 0)
+vt1    t1     0 pwl(0 0 59.375u 0 59.376u {vddd} 62.5u {vddd} 62.501u 0 68.75u 0 68.751u {vddd} 71.875u {vddd} 71.876u 0)
+vt0    t0     0 pwl(0 0 59.375u 0 59.376u {vddd} 65.625u {vddd} 65.626u 0 68.75u 0 68.751u {vddd} 71.875u {vddd} 71.876u 0)
+vhalf  half   0 pwl(0 0 71.875u 0 71.876u {vddd})
 
 * summing nodes and dump
 * Current into outp and outn from the DAC reads positive.
@@ -42,29 +42,29 @@ xdut   vdda 0 vddd 0 vrefp vrefn p1 p1b p2 p2b t4 t3 t2 t1 t0 half outp outn dum
 * C1 replica
 * A 1 pF nominal MIM on a slow ramp gives the sampling capacitance at this
 * corner, so the LSB can also be referred to the real C1.
-vramp  ramp   0 pwl(0 0 65.625u 1)
+vramp  ramp   0 pwl(0 0 75u 1)
 xc1    ramp   0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .options method=gear
 .control
 set num_threads=1
 save i(voutp) i(voutn) i(vdda) i(vramp) @m.xdut.xma.msky130_fd_pr__nfet_01v8[id]
-tran 1n 65.625u
+tran 1n 75u
 
 * window averages, last 4 cycles of each code
 let idiff = i(voutp) - i(voutn)
-meas tran i16  avg idiff from=42.1875u to=43.75u
-meas tran i00  avg idiff from=45.3125u to=46.875u
-meas tran i08  avg idiff from=48.4375u to=50u
-meas tran i15  avg idiff from=51.5625u to=53.125u
-meas tran i17  avg idiff from=54.6875u to=56.25u
-meas tran i24  avg idiff from=57.8125u to=59.375u
-meas tran i31  avg idiff from=60.9375u to=62.5u
-meas tran ihf  avg idiff from=64.0625u to=65.625u
-meas tran iref avg @m.xdut.xma.msky130_fd_pr__nfet_01v8[id] from=42.1875u to=43.75u
-meas tran idd  avg i(vdda) from=60.9375u to=62.5u
-meas tran rip  pp i(voutp) from=60.9375u to=62.5u
-meas tran icap avg i(vramp) from=10u to=60u
+meas tran i16  avg idiff from=51.5625u to=53.125u
+meas tran i00  avg idiff from=54.6875u to=56.25u
+meas tran i08  avg idiff from=57.8125u to=59.375u
+meas tran i15  avg idiff from=60.9375u to=62.5u
+meas tran i17  avg idiff from=64.0625u to=65.625u
+meas tran i24  avg idiff from=67.1875u to=68.75u
+meas tran i31  avg idiff from=70.3125u to=71.875u
+meas tran ihf  avg idiff from=73.4375u to=75u
+meas tran iref avg @m.xdut.xma.msky130_fd_pr__nfet_01v8[id] from=51.5625u to=53.125u
+meas tran idd  avg i(vdda) from=70.3125u to=71.875u
+meas tran rip  pp i(voutp) from=70.3125u to=71.875u
+meas tran icap avg i(vramp) from=10u to=69.375u
 
 * figures
 let scale      = 195.3e-9 / 1e-12 * 1e3
@@ -78,7 +78,7 @@ let code_31_mv = i31 * scale
 let half_mv    = (ihf - i16) * scale
 let lsb_mv     = (i31 - i00) * scale / 31
 let msb_step_lsb = (i16 - i15) / (i31 - i00) * 31
-let c1_pf      = -icap * 65.625e-6 * 1e12
+let c1_pf      = -icap * 75e-6 * 1e12
 let lsb_c1_mv  = lsb_mv / c1_pf
 let ref_na     = iref * 1e9
 let supply_ua  = -idd * 1e6

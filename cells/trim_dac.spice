@@ -49,6 +49,7 @@ xp0    gp0    gp0    vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 a
 xrfn   gp0    vdda   gp     vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10   ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrfp   gp0    vssa   gp     vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb    gn     gp0    vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
+xcg    vdda   gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9  as=2.9  pd=20.6 ps=20.6
 xnd    gn     gn     vssa   vssa sky130_fd_pr__nfet_01v8 w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
