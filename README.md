@@ -20,12 +20,13 @@ The table below gives each row of the specification with its present figure. Fig
 
 | Row | Limit | Figure at tt | Source |
 |---|---|---|---|
-| function_tt, density error | max 5 %FS | not met yet | schematic, modulator bench |
+| function_tt, density error | max 5 %FS | not met yet (outputs start at the rail) | schematic, modulator bench |
 | supply_current | max 1200 uA | not met yet | schematic, modulator bench |
 | startup | max 20 us | 8.76 us | schematic, startup bench |
 | phase_margin_integrator | min 55 deg | 79.5 deg | schematic, pm_integrator bench |
 | phase_margin_resonator | min 55 deg | 78.3 deg | schematic, pm_resonator bench |
-| settling, supply_rejection | | bench not written | |
+| settling | max 0.2 % | 0.084 % | schematic, settle bench |
+| supply_rejection | min 50 dB | bench not written | |
 | sndr, mismatch_folding, offset_after_calibration, model_agreement | | model not built | |
 
 ## 3. Set-up and use
