@@ -19,11 +19,11 @@ test:
 	$(PYTHON) -m pytest -q
 
 signoff:
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff.$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
 check: test
-	@mkdir -p build
 	$(MAKE) signoff

@@ -16,7 +16,7 @@ The loop is a delaying integrator, a double-sampled resonator that also sums the
 
 ## 2. Results
 
-The table below gives each row of the specification with its present figure. Figures come from the schematic at tt in `signoff sim` runs of this revision. A row without a figure is listed in signoff/pending with its reason.
+The table below gives each row of the specification with its present figure. Figures come from the schematic at tt, in the `signoff run signoff/becnotch.toml` of this revision (the same rows also hold at ss_hot, ss_cold and ff_cold there). A row without a figure is listed in signoff/pending with its reason.
 
 | Row | Limit | Figure at tt | Source |
 |---|---|---|---|
