@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * becnotch.spice -- modulator top level
 * ------------------------------------------------------------------------------
-.subckt becnotch vdda vssa vddd vssd inp inn vrefp vrefn phi1 phi2
+.subckt becnotch vdda vssa vddd vssd inp inn vrefp vrefn phi1 phi2 rst
 + cal_short trim_half trim4 trim3 trim2 trim1 trim0 bit1 bit2
 
 xbias   vdda vssa vbp vcasp vcasn vbn vcm_sum bias
@@ -11,12 +11,12 @@ xphases vddd vssd phi1 phi2 q qb p1e p1eb p1d p1db p2e p2eb p2d p2db
 
 * summing nodes and OTA gates are joined here
 xint    vdda vssa vddd vssd inp inn vrefp vrefn vcm vcm_sum vbn
-+       s1p s1n s1p s1n x1p x1n cmfb1 cal_short
++       s1p s1n s1p s1n x1p x1n cmfb1 cal_short rst
 +       p1e p1eb p1d p1db p2e p2eb p2d p2db d1p d1pb d1n d2p d2pb d2n
 +       vbp vcasp vcasn vbn integrator1
 
 xres    vdda vssa vddd vssd x1p x1n vcm vcm_sum vbn
-+       s2p s2n s2p s2n x2p x2n cmfb2
++       s2p s2n s2p s2n x2p x2n cmfb2 rst
 +       p1e p1eb p1d p1db p2e p2eb p2d p2db
 +       vbp vcasp vcasn vbn resonator
 

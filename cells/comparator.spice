@@ -98,4 +98,17 @@ XH2OP   bit2    h2b     vddd    vddd    sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad
 XH2FN   bit2    en1b    h2      vssd    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XH2FP   bit2    p1e     h2      vddd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
+* ------------------------------------------------------------------------------
+* wire loads, estimated
+* ------------------------------------------------------------------------------
+* Without them the regenerating nodes carry only junction and gate charge, and
+* at trtol = 3 ngspice let a decision follow the previous one for inputs up
+* to 26 mV at ss_cold.
+cwo1    o1      vssd    3f
+cwo2    o2      vssd    3f
+cwx1    x1      vssd    2f
+cwx2    x2      vssd    2f
+cwap    ap      vssa    5f
+cwan    an      vssa    5f
+
 .ends comparator

@@ -2,7 +2,7 @@
 * integrator1.spice -- first double-sampled integrator with DAC and cal short
 * ------------------------------------------------------------------------------
 .subckt integrator1 vdda vssa vddd vssd inp inn vrefp vrefn vcm vcm_sum vcm_bias
-+ sump sumn gp gn outp outn cmfb cal_short
++ sump sumn gp gn outp outn cmfb cal_short rst
 + p1e p1eb p1d p1db p2e p2eb p2d p2db d1p d1pb d1n d2p d2pb d2n
 + vbp vcasp vcasn vbn
 
@@ -18,6 +18,16 @@ xci3p  sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xci1n  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xci2n  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xci3n  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ---------------------------------------------------------------- loop reset
+* rst clears the differential charge of Cint1 and leaves both common modes
+* to the CMFB and vcm_sum. A short across Cint1 would make a follower and pull
+* the summing nodes up to 0.9 V. The output short sits at 0.9 V, where only a
+* bootstrapped gate conducts at ss_cold. It follows outp, a driven node.
+xmrbn  rstb  rst  vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrbp  rstb  rst  vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmrsum sump  rst  sumn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrout outp  outn rst  rstb vddd vssd tgate
 
 * ---------------------------------------------------------------- reference midpoint
 * 0.9 V for the cal short and the CMFB, 6 uA from the references

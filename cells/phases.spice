@@ -139,11 +139,14 @@ XR2NN    d2n     g2n     vssd    vssd  sky130_fd_pr__nfet_01v8 w=1     l=0.15  a
 XR2NP    d2n     g2n     vddd    vddd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * comparator clock
-* The phi1/phi2 NOR ends latch before p2e or p1e rises, so it is high only in the gap.
-XLENA    gape    p1e     vssd    vssd  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
-XLENB    gape    p2e     vssd    vssd  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
-XLEPA    lem     p1e     vddd    vddd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94
-XLEPB    gape    p2e     lem     vddd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94
+* latch starts after the delayed phases fall, so a new decision reaches the
+* DAC gating only after the reference switches have opened. Started from the
+* early phases it changed q 0.6 ns before d1p and d1n fell. The phi1/phi2 NOR
+* ends latch before the next phase rises, so it is high only in the gap.
+XLENA    gape    p1d     vssd    vssd  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+XLENB    gape    p2d     vssd    vssd  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+XLEPA    lem     p1d     vddd    vddd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94
+XLEPB    gape    p2d     lem     vddd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94
 XLPNA    gapi    phi1    vssd    vssd  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XLPNB    gapi    phi2    vssd    vssd  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
 XLPPA    lpm     phi1    vddd    vddd  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94

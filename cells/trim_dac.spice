@@ -81,7 +81,9 @@ xo3    d3     t3     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 a
 xo2    d2     t2     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo1    d1     t1     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo0    d0     t0     outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoh    dh     half   outp   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The half cell steers against the code bits, so it lowers the density by
+* half an LSB and the search rounds instead of truncating.
+xoh    dh     half   outn   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 * fixed 16 LSB, switch kept on to match the drop
 xof    df     vddd   outn   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
