@@ -1,4 +1,7 @@
 * modulator -- whole modulator on transistors, DC inputs at zero and half scale
+* ------------------------------------------------------------------------------
+* modulator.sp -- whole modulator, reset then two DC segments
+* ------------------------------------------------------------------------------
 .include ../cells/integrator1.spice
 .include ../cells/resonator.spice
 .include ../cells/becnotch.spice
@@ -15,12 +18,18 @@ rrn    vrn   vrefn 50
 
 * ---------------------------------------------------------------- phases, 2.56 MHz, 1 ns edges, 6 ns gap
 .param tper = 390.625n
-vphi1  phi1  0 pulse(0 {vddd} 2n      1n 1n 188.3n {tper})
+vphi1  phi1  0 pulse(0 {vddd} 2n        1n 1n 188.3n {tper})
 vphi2  phi2  0 pulse(0 {vddd} 197.3125n 1n 1n 188.3n {tper})
 
-* ---------------------------------------------------------------- input, zero for 100 cycles then half scale, through 1 kohm
-vip    vip   0 pwl(0 0.9 39.0625u 0.9 39.0635u 1.05)
-vin    vin   0 pwl(0 0.9 39.0625u 0.9 39.0635u 0.75)
+* ---------------------------------------------------------------- reset
+* low for the first master cycle so that the output short bootstraps, then
+* high for 16 cycles (0.390625 us to 6.640625 us)
+vrst   rst   0 pwl(0 0 0.390625u 0 0.391625u {vddd} 6.640625u {vddd} 6.641625u 0)
+
+* ---------------------------------------------------------------- input through 1 kohm
+* zero for 100 cycles after reset, then half scale (0.3 V differential) for 100
+vip    vip   0 pwl(0 0.9 45.703125u 0.9 45.704125u 1.05)
+vin    vin   0 pwl(0 0.9 45.703125u 0.9 45.704125u 0.75)
 rip    vip   inp 1k
 rin    vin   inn 1k
 
@@ -33,21 +42,30 @@ vt2    t2    0 0
 vt1    t1    0 0
 vt0    t0    0 0
 
-xdut   vdda vssa vddd vssd inp inn vrefp vrefn phi1 phi2 cal half t4 t3 t2 t1 t0 bit1 bit2 becnotch
+xdut   vdda vssa vddd vssd inp inn vrefp vrefn phi1 phi2 rst cal half t4 t3 t2 t1 t0 bit1 bit2 becnotch
 cb1    bit1  0 10f
 cb2    bit2  0 10f
 
+* A StrongARM regenerates within one or two time steps, and at the default
+* trtol of 7 ngspice took the wrong branch in 20 of 68 decisions, for inputs
+* up to 0.16 V. trtol = 3 still let decisions follow the previous one at
+* ss_cold. trtol = 1 costs a quarter more at tt and nothing at ff_cold, where
+* the larger steps of trtol = 3 need more iterations each.
+.option trtol=1
+
 .control
 set num_threads=1
-save bit1 bit2 vddd i(vdda) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.latch xdut.q xdut.qb
-tran 0.5n 78.125u 0 1n
+save bit1 bit2 vddd vdda i(vdda) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.q
++ xdut.latch xdut.xcmp.o1 xdut.xcmp.o2 xdut.xint.xota.tail
+tran 0.5n 84.765625u 0 10n
 
-* densities over the last 90 cycles of each segment, y = 2 v/vddd - 1
-meas tran vd avg v(vddd) from=3.90625u to=78.125u
-meas tran b1z avg v(bit1) from=3.90625u   to=39.0625u
-meas tran b2z avg v(bit2) from=3.90625u   to=39.0625u
-meas tran b1h avg v(bit1) from=42.96875u  to=78.125u
-meas tran b2h avg v(bit2) from=42.96875u  to=78.125u
+* ---------------------------------------------------------------- densities
+* last 90 cycles of each segment, y = 2 v/vddd - 1
+meas tran vd avg v(vddd) from=10.546875u to=84.765625u
+meas tran b1z avg v(bit1) from=10.546875u to=45.703125u
+meas tran b2z avg v(bit2) from=10.546875u to=45.703125u
+meas tran b1h avg v(bit1) from=49.609375u to=84.765625u
+meas tran b2h avg v(bit2) from=49.609375u to=84.765625u
 let yz = (b1z + b2z)/vd - 1
 let yh = (b1h + b2h)/vd - 1
 let errz = abs(yz) * 100
@@ -60,20 +78,24 @@ echo "density_zero = $&yz"
 echo "density_half = $&yh"
 echo "density_error_pct = $&derr"
 
-* analog supply current
-meas tran iavg avg i(vdda) from=3.90625u to=78.125u
+* ---------------------------------------------------------------- analog supply current
+meas tran iavg avg i(vdda) from=10.546875u to=84.765625u
 let idda = -iavg * 1e6
 echo "idda_ua = $&idda"
 
-* swings, differential
+* ---------------------------------------------------------------- swings after reset, differential
 let x1d = v(xdut.x1p) - v(xdut.x1n)
 let x2d = v(xdut.x2p) - v(xdut.x2n)
-meas tran x1max max x1d from=3.90625u to=78.125u
-meas tran x1min min x1d from=3.90625u to=78.125u
-meas tran x1rms rms x1d from=3.90625u to=78.125u
-meas tran x2max max x2d from=3.90625u to=78.125u
-meas tran x2min min x2d from=3.90625u to=78.125u
-meas tran x2rms rms x2d from=3.90625u to=78.125u
+let x1cm = 0.5*(v(xdut.x1p) + v(xdut.x1n))
+let x2cm = 0.5*(v(xdut.x2p) + v(xdut.x2n))
+meas tran x1max max x1d from=6.640625u to=84.765625u
+meas tran x1min min x1d from=6.640625u to=84.765625u
+meas tran x1rms rms x1d from=6.640625u to=84.765625u
+meas tran x2max max x2d from=6.640625u to=84.765625u
+meas tran x2min min x2d from=6.640625u to=84.765625u
+meas tran x2rms rms x2d from=6.640625u to=84.765625u
+meas tran x1cmavg avg x1cm from=6.640625u to=84.765625u
+meas tran x2cmavg avg x2cm from=6.640625u to=84.765625u
 let x1pk = abs(x1max)
 if abs(x1min) > x1pk
   let x1pk = abs(x1min)
@@ -86,5 +108,74 @@ echo "x1_peak_v = $&x1pk"
 echo "x1_rms_v = $&x1rms"
 echo "x2_peak_v = $&x2pk"
 echo "x2_rms_v = $&x2rms"
+echo "x1_cm_v = $&x1cmavg"
+echo "x2_cm_v = $&x2cmavg"
+
+* ---------------------------------------------------------------- ota1 tail headroom
+let tailvsd = v(vdda) - v(xdut.xint.xota.tail)
+meas tran tailmin min tailvsd from=6.640625u to=84.765625u
+echo "ota1_tail_vsd_min_v = $&tailmin"
+
+* ---------------------------------------------------------------- decisions against the comparator input
+* The comparator input is sampled 1 ns after each phase starts to fall,
+* before the latch edge, and the SR latch output 30 ns later. A decision
+* counts as wrong when its sign differs from an input of more than 2 mV.
+* Inputs inside that band are counted apart. The counts are carried out of
+* the linearized plot as variables.
+let q = v(xdut.q)
+let qmid = 0.5*vd
+set qmid = "$&qmid"
+set tplot = "$curplot"
+linearize x2d q
+let dt = time[1] - time[0]
+let tfirst = 192.3n + 34*195.3125n
+let ndec = 398
+let k = 0
+let nwrong = 0
+let nsmall = 0
+let smallest = 1
+let ksmallest = 0
+while k < ndec
+  let ts = tfirst + k*195.3125n
+  let is = floor(ts/dt + 0.5)
+  let iq = floor((ts + 30n)/dt + 0.5)
+  let xin = x2d[is]
+  let qout = q[iq]
+  if abs(xin) < 2m
+    let nsmall = nsmall + 1
+  else
+    if xin > 0
+      if qout < $qmid
+        let nwrong = nwrong + 1
+      end
+    else
+      if qout > $qmid
+        let nwrong = nwrong + 1
+      end
+    end
+  end
+  if abs(xin) < smallest
+    let smallest = abs(xin)
+    let ksmallest = k
+  end
+  let k = k + 1
+end
+let tslow = tfirst + ksmallest*195.3125n - 1n
+let smallmv = smallest*1e3
+set nwrong = "$&nwrong"
+set nsmall = "$&nsmall"
+set tslow = "$&tslow"
+set smallmv = "$&smallmv"
+setplot $tplot
+echo "wrong_decisions = $nwrong"
+echo "small_inputs = $nsmall"
+
+* decision time of the decision with the smallest input
+* from the latch edge until the StrongARM outputs are half a supply apart
+let odiff = abs(v(xdut.xcmp.o1) - v(xdut.xcmp.o2))
+meas tran tdec trig v(xdut.latch) val=$qmid rise=1 td=$tslow targ odiff val=$qmid rise=1 td=$tslow
+let tdecns = tdec*1e9
+echo "decision_ns = $&tdecns"
+echo "decision_input_mv = $smallmv"
 .endc
 .end
