@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before circuit design. The table below lists each finding with its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it. Pending means that the part which covers the finding is not built yet.
+The plan was reviewed before circuit design, and again after the first circuit was assembled and after the plan was revised. Findings O1 to B4 come from the first review, R1 to R7 from the review of the first circuit, V1 to V4 from the review of the revised plan, and the last three rows from a second reading of the plan. The table below lists each finding with its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it. Pending means that the part which covers the finding is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +84,73 @@ The plan was reviewed before circuit design. The table below lists each finding 
      - medium
      - As O5
      - .ci/run prints the wall time
+   * - R1
+     - Feed-forward capacitors tied straight from x1p to sumn give -w, and the loop sits in a rail-to-rail limit cycle while the density still reads 2.2 %
+     - high
+     - CwA and CwB cross-coupled (x1n onto the sumn side)
+     - resonator_w and resonator_c2 rows on the resonator bench, with the planted fault feedforward_uncrossed; swing_x1 and swing_resonator rows on the modulator bench
+   * - R2
+     - Bootstrapped switches in the CMFB pump charge off the cmfb node, and the output common mode stays at 1.55 V after 8 us
+     - high
+     - Plain transmission gates on every CMFB switch; a bootstrapped switch follows a driven node only
+     - cmfb_recovery row, outputs started at either rail
+   * - R3
+     - The DC operating point leaves the loop states anywhere, and a third-order single-bit loop need not recover
+     - high
+     - rst port shorts the outputs and the summing nodes of both OTAs
+     - modulator bench starts with 16 cycles of rst; rst timing in cal_ctrl pending
+   * - R4
+     - The 200-cycle modulator bench took about 35 minutes at tt
+     - high
+     - Plain CMFB switches, a 10 ns step cap, only the figures' nodes saved, a 30-minute time-out
+     - modulator bench CPU time in the README
+   * - R5
+     - The settling error was taken against the output 18 ns later in the same phase, so a short step passed
+     - high
+     - Error against the ideal 0.400 V step and against a phase held 2 us, the larger judged, common mode checked
+     - settling row
+   * - R6
+     - The half-LSB cell raised the density, so the search ended up to 1.5 LSB low
+     - medium
+     - Half cell steers into outn; a higher code raises the density, trim_half lowers it
+     - trim_dac bench prints the signed step of every weight and the half cell; logic bench sweep pending (cal_ctrl)
+   * - R7
+     - At the default trtol the StrongARM took the wrong branch for inputs up to 0.19 V in a quarter of the decisions
+     - high
+     - trtol = 1 in the modulator bench, and estimated wire loads on the comparator's regenerating nodes
+     - decision_errors row at every corner
+   * - V1
+     - A 2 um plain TG between the two C2 plates at 0.9 V leaves 25 to 75 % of the charge at ss_cold
+     - high
+     - Each C2 bottom plate dumps to vcm through its own switch bootstrapped from vcm, a driven node, which also sets the summing-node common mode
+     - resonator_c2 and resonator_c2_large rows at every corner
+   * - V2
+     - A 16-cycle reset released during the supply ramp ends before the bias has started
+     - high
+     - cal_ctrl holds rst from the first master cycle to cycle 224 and starts counting at cycle 256
+     - pending (cal_ctrl and a power-up run of the whole modulator)
+   * - V3
+     - The settle and agreement benches start from the rail operating point
+     - medium
+     - Both benches run 16 cycles of rst first; the model starts from the transistor x1 at release
+     - settling row; model_agreement pending (model)
+   * - V4
+     - Nothing raises rst after a long overload, and the loop stays stuck unless the OTAs clip
+     - medium
+     - cal_ctrl raises rst for 16 cycles after 32 equal decisions; the model holds the fitted OTA output limits
+     - pending (cal_ctrl and model)
+   * - Trim DAC on transistors
+     - A reversed or dead trim DAC meets every row, because no bench runs the transistor DAC into the first summing nodes with the cal short on
+     - high
+     - A bench of the top level's trim wiring with cal_short on, printing the sign and the signed step of each weight at every corner and mismatch sample
+     - pending (trim DAC bench on the assembled top level)
+   * - SNDR noise
+     - The model is silent in transient, so the SNDR row can pass with excess circuit noise, and a single signal phase hides up to 1 dB
+     - high
+     - White, flicker and kT/C terms from .noise injected into the model as estimates, worst of 12 signal phases reported
+     - pending (sndr bench on the model)
+   * - Half-cell sign
+     - A half cell built as one more weight below the LSB truncates the search instead of rounding
+     - medium
+     - Signs fixed: a higher code raises the density, trim_half lowers it, in trim_dac, cal_ctrl and the model alike
+     - As R6

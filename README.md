@@ -4,34 +4,57 @@ becnotch is a double-sampled switched-capacitor sigma-delta modulator on SKY130 
 
 ## 1. Block diagram
 
-The loop is a delaying integrator, a double-sampled resonator that also sums the feed-forward of x1 by capacitor ratio, and a clocked comparator.
+The loop is a delaying integrator, a double-sampled resonator that also sums the feed-forward of x1 by capacitor ratio, and a clocked comparator. While rst is high, both OTAs have their outputs and their summing nodes shorted, which clears the loop states.
 
 ```
  inp/inn --> [integrator1: ota1, C1a/C1b, Cint1] --x1--> [resonator: ota2, C2, CRa/CRb, CwA/CwB] --> [comparator] --> bit1, bit2
                  ^   ^                                                                                   |
                  |   +-- trim_dac (trim[4:0], trim_half)                                                 |
                  +------ DAC reference switches <-- phases (early, delayed, latch, DAC gating) <---------+
- bias: beta multiplier, OTA bias voltages, vcm_sum = 0.15 V
+ bias: beta multiplier, OTA bias voltages, vcm_sum = 0.15 V          rst: clears both integrators
 ```
 
 ## 2. Results
 
-The table below gives each row of the specification with its present figure. Figures come from the schematic at tt, in the `signoff run signoff/becnotch.toml` of this revision (the same rows also hold at ss_hot, ss_cold and ff_cold there). A row without a figure is listed in signoff/pending with its reason.
+The table below gives each row of the specification and each project row with its figure at every corner. All figures come from the schematic, in `signoff sim` runs of this revision (benches modulator, startup, pm_integrator, pm_resonator, settle, psrr, cmfb_recovery, resonator and trim_dac at tt, ss_hot, ss_cold and ff_cold). A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
 
-| Row | Limit | Figure at tt | Source |
-|---|---|---|---|
-| function_tt, density error | max 5 %FS | not met yet (outputs start at the rail) | schematic, modulator bench |
-| supply_current | max 1200 uA | not met yet | schematic, modulator bench |
-| startup | max 20 us | 8.76 us | schematic, startup bench |
-| phase_margin_integrator | min 55 deg | 79.5 deg | schematic, pm_integrator bench |
-| phase_margin_resonator | min 55 deg | 78.3 deg | schematic, pm_resonator bench |
-| settling | max 0.2 % | 0.084 % | schematic, settle bench |
-| supply_rejection | min 50 dB | bench not written | |
-| sndr, mismatch_folding, offset_after_calibration, model_agreement | | model not built | |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| function_tt, function (density error, %FS) | max 5 | 0.013 | 0.021 | 0.028 | 0.009 |
+| supply_current (uA, judged at tt) | max 1200 | 646 | 605 | 404 | 650 |
+| swing_x1 (peak differential x1, V) | max 0.6 | 0.441 | 0.392 | 0.397 | 0.464 |
+| swing_resonator (peak differential output, V) | max 0.7 | 0.419 | 0.453 | 0.534 | 0.351 |
+| decision_errors (count) | max 0 | 0 | 0 | 0 | 0 |
+| cmfb_recovery (mV) | max 50 | 5.8 | 5.0 | 10.9 | 6.6 |
+| resonator_w, resonator_w_large | 0.776 to 0.824 | 0.800, 0.800 | 0.800, 0.800 | 0.800, 0.801 | 0.799, 0.799 |
+| resonator_c2, resonator_c2_large | 0.504 to 0.536 | 0.518, 0.518 | 0.520, 0.520 | 0.521, 0.521 | 0.516, 0.516 |
+| startup (us) | max 20 | 8.76 | 9.35 | 9.22 | 8.33 |
+| phase_margin_integrator (deg) | min 55 | 79.5 | 80.6 | 78.6 | 77.6 |
+| phase_margin_resonator (deg) | min 55 | 78.3 | 79.6 | 77.5 | 76.1 |
+| settling (%) | max 0.2 | 0.073 | 0.082 | 0.067 | 0.078 |
+| supply_rejection (dB, 30 samples at tt) | min 50 | 71.2 to 110.3 in 29 samples, 1 rejected | | | |
+| sndr, mismatch_folding, offset_after_calibration, model_agreement | | model not built | | | |
 
-## 3. Set-up and use
+The settling and supply-rejection rows are for the extracted first integrator, which is not drawn yet. The resonator bench gives w = 0.800 and c2 = 0.518 at tt (0.799 to 0.801 and 0.516 to 0.521 over the corners), and the trim_dac bench gives an LSB of 1.025 to 1.038 mV against the C1 of each corner with every weight within 0.002 LSB of its value.
+
+## 3. Bench run times
+
+The run times below are wall times of one ngspice thread each, measured with seven other simulations running on an 8-core machine, so they are upper bounds for an idle machine. The modulator bench misses its aim of 12 minutes per corner. At trtol = 3 it took 11.5 min at tt, but that setting let decisions follow the previous one at ss_cold.
+
+| Bench | Per corner |
+|---|---|
+| modulator (217 master cycles, trtol = 1) | 17.4 min (tt, ss_hot, ss_cold), 22.6 min (ff_cold) |
+| cmfb_recovery | 1.8 min (tt, ss), 5.1 min (ff_cold) |
+| resonator | 1.6 min |
+| settle | 0.7 min (tt, ss), 1.4 min (ff_cold) |
+| trim_dac | 20 s |
+| psrr | 1 s a sample |
+| startup, pm_integrator, pm_resonator | 1 s |
+
+## 4. Set-up and use
 
 The project needs ngspice, Python 3 with numpy, scipy and pytest, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending.
 
-- `make typ` runs the whole modulator at typical, DC inputs at zero and half scale for 100 master cycles each.
+- `make typ` runs the whole modulator at typical, DC inputs at zero and half scale for 100 master cycles each after 16 cycles of rst.
+- `make corners` runs the same bench at every corner.
 - `make check` runs the tests and `signoff run` on each configuration in signoff/. It is the test command of CI (.ci/run).
