@@ -55,8 +55,10 @@ cb2    bit2  0 10f
 
 .control
 set num_threads=1
-save bit1 bit2 vddd vdda i(vdda) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.q
+save bit1 bit2 vddd vdda i(vdda) phi1 phi2 xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.q
 + xdut.latch xdut.xcmp.o1 xdut.xcmp.o2 xdut.xint.xota.tail
++ @m.xdut.xint.xota.xpt.msky130_fd_pr__pfet_01v8[vds]
++ @m.xdut.xint.xota.xpt.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.5n 84.765625u 0 10n
 
 * ---------------------------------------------------------------- densities
@@ -113,8 +115,11 @@ echo "x2_cm_v = $&x2cmavg"
 
 * ---------------------------------------------------------------- ota1 tail headroom
 let tailvsd = v(vdda) - v(xdut.xint.xota.tail)
+let tailmargin = abs(@m.xdut.xint.xota.xpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xint.xota.xpt.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran tailmin min tailvsd from=6.640625u to=84.765625u
+meas tran marginmin min tailmargin from=6.640625u to=84.765625u
 echo "ota1_tail_vsd_min_v = $&tailmin"
+echo "ota1_tail_vds_margin_v = $&marginmin"
 
 * ---------------------------------------------------------------- decisions against the comparator input
 * The comparator input is sampled 1 ns after each phase starts to fall,
@@ -161,21 +166,28 @@ while k < ndec
   let k = k + 1
 end
 let tslow = tfirst + ksmallest*195.3125n - 1n
+let tphase = tslow - 2n
 let smallmv = smallest*1e3
 set nwrong = "$&nwrong"
 set nsmall = "$&nsmall"
 set tslow = "$&tslow"
+set tphase = "$&tphase"
 set smallmv = "$&smallmv"
 setplot $tplot
 echo "wrong_decisions = $nwrong"
 echo "small_inputs = $nsmall"
 
 * decision time of the decision with the smallest input
-* from the latch edge until the StrongARM outputs are half a supply apart
+* until the StrongARM outputs are half a supply apart, from the latch edge
+* and from the 50% point of the falling phase
 let odiff = abs(v(xdut.xcmp.o1) - v(xdut.xcmp.o2))
+let phsum = v(phi1) + v(phi2)
 meas tran tdec trig v(xdut.latch) val=$qmid rise=1 td=$tslow targ odiff val=$qmid rise=1 td=$tslow
+meas tran tdph trig phsum val=$qmid fall=1 td=$tphase targ odiff val=$qmid rise=1 td=$tslow
 let tdecns = tdec*1e9
+let tdphns = tdph*1e9
 echo "decision_ns = $&tdecns"
+echo "decision_after_phase_ns = $&tdphns"
 echo "decision_input_mv = $smallmv"
 .endc
 .end
