@@ -28,22 +28,22 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - Input pair tail keeps 0.15 V at ss_cold with vcm_sum at 0.30 V
      - medium
      - vcm_sum is 0.15 V, n-well tied to the pair source
-     - pm_integrator prints tail_vds_margin_v (0.157 V at ss_cold)
+     - pm_integrator prints tail_vds_margin_v (0.156 V at ss_cold) and the modulator bench ota1_tail_vds_margin_v over the whole run; settle prints sum_min_v (-0.094 V at ss_cold, -0.103 V at ff_cold)
    * - O4
      - .ac benches have no DC operating point
      - medium
      - 100 Gohm DC loops outside the cells, output common mode checked within 50 mV
-     - pm_integrator, pm_resonator print vout_cm and stop on cm_error; psrr pending
+     - pm_integrator, pm_resonator and psrr print vout_cm and judge nothing when it is more than 50 mV off
    * - O5
      - CI time of mismatch samples and the modulator transient
      - medium
      - Samples at tt only, modulator under 6 minutes per corner
-     - .ci/run prints the wall time
+     - .ci/run prints the wall time of every bench run and of the whole run; the README records the bench times
    * - S1
      - Plain transmission gate is off at 0.9 V at ss_cold
      - high
      - Bootstrapped tgate on every node above 0.6 V
-     - tgate bench prints ron_max_ohm; settle pending
+     - tgate bench prints ron_max_ohm; settling row at every corner
    * - L1
      - Trim LSB follows a beta-multiplier current and collapses at ss_cold
      - medium
@@ -63,12 +63,12 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - bit1 and bit2 are valid together only in a narrow window
      - low to medium
      - Two holding latches keep each bit for a full master cycle
-     - cells/comparator.spice; decision time in the modulator bench pending; logic_slack pending
+     - cells/comparator.spice; the modulator bench prints decision_ns and decision_after_phase_ns at every corner; logic_slack pending
    * - B1
      - 10 MHz OTA at 55 degrees misses 0.2% in 170 ns
      - high
      - ota1 GBW at least 16 MHz at ss_hot, 65 to 70 degrees, 70 dB gain
-     - pm_integrator prints gbw_mhz and dc_gain_db; settle pending
+     - pm_integrator prints gbw_mhz and dc_gain_db; settling row at every corner
    * - B2
      - Calibration residual misses 1.5 mV
      - high
@@ -83,7 +83,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - CI time of the modulator transient
      - medium
      - As O5
-     - .ci/run prints the wall time
+     - .ci/run prints the wall time of every bench run and of the whole run; the README records the bench times
    * - R1
      - Feed-forward capacitors tied straight from x1p to sumn give -w, and the loop sits in a rail-to-rail limit cycle while the density still reads 2.2 %
      - high

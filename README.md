@@ -33,18 +33,27 @@ The table below gives each row of the specification and each project row with it
 | phase_margin_resonator (deg) | min 55 | 78.3 | 79.6 | 77.5 | 76.1 |
 | settling (%) | max 0.2 | 0.073 | 0.082 | 0.067 | 0.078 |
 | supply_rejection (dB, 30 samples at tt) | min 50 | 71.2 to 110.3 in 29 samples, 1 rejected | | | |
-| sndr, mismatch_folding, offset_after_calibration, model_agreement | | model not built | | | |
+| supply_rejection_stretch (dB, stretch) | min 60 | 71.2 to 110.3 in 29 samples, 1 rejected | | | |
+| sndr, sndr_stretch, mismatch_folding, offset_after_calibration, model_agreement | | model not built | | | |
+
+The modulator bench also prints the figures below, which no row judges. The tail margin is the smallest Vds minus Vdsat of the ota1 tail over the run after reset, and the decision time is taken for the decision with the smallest input, from the 50% point of the falling phase until the StrongARM outputs are half a supply apart.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ota1 tail Vds margin (V) | 0.286 | 0.162 | 0.125 | 0.430 |
+| decision time after the phase edge (ns) | 1.83 | 2.65 | 3.41 | 1.30 |
+| x1 and resonator output common mode (V) | 0.898, 0.901 | 0.897, 0.900 | 0.895, 0.898 | 0.899, 0.901 |
 
 The settling and supply-rejection rows are for the extracted first integrator, which is not drawn yet. The resonator bench gives w = 0.800 and c2 = 0.518 at tt (0.799 to 0.801 and 0.516 to 0.521 over the corners), and the trim_dac bench gives an LSB of 1.025 to 1.038 mV against the C1 of each corner with every weight within 0.002 LSB of its value.
 
 ## 3. Bench run times
 
-The run times below are wall times of one ngspice thread each, measured with seven other simulations running on an 8-core machine, so they are upper bounds for an idle machine. The modulator bench misses its aim of 12 minutes per corner. At trtol = 3 it took 11.5 min at tt, but that setting let decisions follow the previous one at ss_cold.
+The run times below are wall times of one ngspice thread each, from the CI run of this revision, in which the benches of all four corners run side by side on an 8-core machine. They are upper bounds for an idle machine. The modulator bench misses its aim of 12 minutes per corner. At trtol = 3 it took 11.5 min at tt, but that setting let decisions follow the previous one at ss_cold.
 
 | Bench | Per corner |
 |---|---|
-| modulator (217 master cycles, trtol = 1) | 17.4 min (tt, ss_hot, ss_cold), 22.6 min (ff_cold) |
-| cmfb_recovery | 1.8 min (tt, ss), 5.1 min (ff_cold) |
+| modulator (217 master cycles, trtol = 1) | 16 to 16.5 min (tt, ss_hot, ss_cold), 21.6 min (ff_cold) |
+| cmfb_recovery | 1.8 min (tt, ss), 4.4 min (ff_cold) |
 | resonator | 1.6 min |
 | settle | 0.7 min (tt, ss), 1.4 min (ff_cold) |
 | trim_dac | 20 s |
