@@ -44,7 +44,7 @@ The modulator bench also prints the figures below, which no row judges. The tail
 | decision time after the phase edge (ns) | 1.83 | 2.65 | 3.41 | 1.30 |
 | x1 and resonator output common mode (V) | 0.898, 0.901 | 0.897, 0.900 | 0.895, 0.898 | 0.899, 0.901 |
 
-The settling and supply-rejection rows are for the extracted first integrator, which is not drawn yet. The resonator bench gives w = 0.800 and c2 = 0.518 at tt (0.799 to 0.801 and 0.516 to 0.521 over the corners), and the trim_dac bench gives an LSB of 1.025 to 1.038 mV against the C1 of each corner with every weight within 0.002 LSB of its value.
+The settling and supply-rejection rows are for the extracted first integrator, which is not drawn yet. The trim_dac bench, which no row judges yet, gives an LSB of 1.025 to 1.038 mV against the C1 of each corner, every weight within 0.002 LSB of its value, and a half-LSB step of -0.55 to -0.57 LSB.
 
 ## 3. Bench run times
 
