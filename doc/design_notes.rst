@@ -87,8 +87,8 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    steps through the quiet part of every phase. Fix: plain CMFB switches (256
    devices fewer), a 10 ns step cap with the steps still clustered at the
    phase edges by the sources' breakpoints, and only the nodes that the
-   figures use saved. At trtol = 1 (see 1.6) the bench still takes 16 to
-   16.5 minutes at tt, ss_hot and ss_cold and 21.6 minutes at ff_cold in CI,
+   figures use saved. At trtol = 1 (see 1.6) the bench still takes 14.7 to
+   15.9 minutes at tt, ss_hot and ss_cold and 20.2 minutes at ff_cold in CI,
    where the four corners run side by side with the other benches on an
    8-core machine, against an aim of 12 minutes. Its time-out is 40 minutes. The time goes into the phase edges, where about
    250 time points of five to nine iterations each fall in every half cycle.

@@ -52,10 +52,10 @@ The run times below are wall times of one ngspice thread each, from the CI run o
 
 | Bench | Per corner |
 |---|---|
-| modulator (217 master cycles, trtol = 1) | 16 to 16.5 min (tt, ss_hot, ss_cold), 21.6 min (ff_cold) |
-| cmfb_recovery | 1.8 min (tt, ss), 4.4 min (ff_cold) |
-| resonator | 1.6 min |
-| settle | 0.7 min (tt, ss), 1.4 min (ff_cold) |
+| modulator (217 master cycles, trtol = 1) | 14.7 to 15.9 min (tt, ss_hot, ss_cold), 20.2 min (ff_cold) |
+| cmfb_recovery | 1.4 to 1.8 min (tt, ss), 4.3 min (ff_cold) |
+| resonator | 1.4 min |
+| settle | 0.6 min (tt, ss), 1.3 min (ff_cold) |
 | trim_dac | 20 s |
 | psrr | 1 s a sample |
 | startup, pm_integrator, pm_resonator | 1 s |
