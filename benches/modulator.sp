@@ -56,9 +56,7 @@ cb2    bit2  0 10f
 .control
 set num_threads=1
 save bit1 bit2 vddd vdda i(vdda) phi1 phi2 xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.q
-+ xdut.latch xdut.xcmp.o1 xdut.xcmp.o2 xdut.xint.xota.tail
-+ @m.xdut.xint.xota.xpt.msky130_fd_pr__pfet_01v8[vds]
-+ @m.xdut.xint.xota.xpt.msky130_fd_pr__pfet_01v8[vdsat]
++ xdut.latch xdut.xcmp.o1 xdut.xcmp.o2
 tran 0.5n 84.765625u 0 10n
 
 * ---------------------------------------------------------------- densities
@@ -112,14 +110,6 @@ echo "x2_peak_v = $&x2pk"
 echo "x2_rms_v = $&x2rms"
 echo "x1_cm_v = $&x1cmavg"
 echo "x2_cm_v = $&x2cmavg"
-
-* ---------------------------------------------------------------- ota1 tail headroom
-let tailvsd = v(vdda) - v(xdut.xint.xota.tail)
-let tailmargin = abs(@m.xdut.xint.xota.xpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xint.xota.xpt.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran tailmin min tailvsd from=6.640625u to=84.765625u
-meas tran marginmin min tailmargin from=6.640625u to=84.765625u
-echo "ota1_tail_vsd_min_v = $&tailmin"
-echo "ota1_tail_vds_margin_v = $&marginmin"
 
 * ---------------------------------------------------------------- decisions against the comparator input
 * The comparator input is sampled 1 ns after each phase starts to fall,

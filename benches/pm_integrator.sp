@@ -1,75 +1,115 @@
 * pm_integrator -- ota1 loop gain in the integrating phase
 * ------------------------------------------------------------------------------
-* pm_integrator.sp -- ota1 integrating-phase loop stability
+* pm_integrator.sp -- first-integrator loop stability, frozen in phase 1
 * ------------------------------------------------------------------------------
-.include ../cells/bias.spice
-.include ../cells/ota1.spice
+.include ../cells/integrator1.spice
 
-vdda  vdda  0  {vdd}
-xbias vdda 0 vbp vcasp vcasn vbn vcm_sum bias
+* ---------------------------------------------------------------- supplies and references
+vdda   vdda  0 {vdd}
+vddd   vddd  0 {vddd}
+vssa   vssa  0 0
+vssd   vssd  0 0
+vrp    vrp   0 1.2
+vrn    vrn   0 0.6
+rrp    vrp   vrefp 50
+rrn    vrn   vrefn 50
+vip    inp   0 0.9
+vin    inn   0 0.9
+xbias  vdda vssa vbp vcasp vcasn vbn vcm_sum bias
 
-* ------------------------------------------------------------------------------
-* loop with voltage injection
-* ------------------------------------------------------------------------------
-xdut  vdda 0 gp gn outp outn cmfb vbp vcasp vcasn vbn ota1
-vinp  gp   sump  dc 0 ac  1
-vinn  gn   sumn  dc 0 ac -1
+* The two loops must share no node with impedance. Through common references
+* the current of one copy's C1b moves the other's, and the combined loop gain
+* showed a false pole near 7 MHz.
+rrp2   vrp   vrefp2 50
+rrn2   vrn   vrefn2 50
+xbias2 vdda vssa vbp2 vcasp2 vcasn2 vbn2 vcm_sum2 bias
 
-xcip  sumn  outp  sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xcin  sump  outn  sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xc1p  sump  0     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc1n  sumn  0     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclp  outp  0     sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
-xcln  outn  0     sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
-xcsp  cmfb  outp  sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5
-xcsn  cmfb  outn  sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5
+* ---------------------------------------------------------------- frozen phase 1
+* C1b integrates with decision 1 high, C1a samples the input. The phase-2
+* decisions stay low, as the DAC gating holds them, so C1a never sees a
+* reference while it samples.
+vp1e   p1e   0 {vddd}
+vp1eb  p1eb  0 0
+vp1d   p1d   0 {vddd}
+vp1db  p1db  0 0
+vp2e   p2e   0 0
+vp2eb  p2eb  0 {vddd}
+vp2d   p2d   0 0
+vp2db  p2db  0 {vddd}
+vd1p   d1p   0 {vddd}
+vd1pb  d1pb  0 0
+vd1n   d1n   0 0
+vd2p   d2p   0 0
+vd2pb  d2pb  0 {vddd}
+vd2n   d2n   0 0
+vrst   rst   0 0
+vcal   cal   0 0
 
-* The DC loops below are open above 1 Hz.
-vshp  outn  shp   0.75
-rdcp  shp   sump  100G
-vshn  outp  shn   0.75
-rdcn  shn   sumn  100G
-bcm   cmref 0     v = v(vbn) + 0.5*(v(outp) + v(outn)) - 0.9
-rcm   cmref cmfb  100G
+* ---------------------------------------------------------------- loop with voltage injection
+xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm vcm_sum vbn
++      sump sumn gp gn outp outn cmfb cal rst
++      p1e p1eb p1d p1db p2e p2eb p2d p2db d1p d1pb d1n d2p d2pb d2n
++      vbp vcasp vcasn vbn integrator1
+vinp   gp    sump  dc 0 ac  1
+vinn   gn    sumn  dc 0 ac -1
 
-* ------------------------------------------------------------------------------
-* loop with current injection
-* ------------------------------------------------------------------------------
-xdut2 vdda 0 gp2 gn2 outp2 outn2 cmfb2 vbp vcasp vcasn vbn ota1
-vyp   sump2 jp2  0
-vxp   jp2   gp2  0
-iinp  0     jp2  dc 0 ac  1
-vyn   sumn2 jn2  0
-vxn   jn2   gn2  0
-iinn  0     jn2  dc 0 ac -1
+* resonator input, as in settle
+xlwp   outp  0     sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xlwn   outn  0     sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xl2p   outp  0     sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
+xl2n   outn  0     sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
 
-xcip2 sumn2 outp2 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xcin2 sump2 outn2 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xc1p2 sump2 0     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc1n2 sumn2 0     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclp2 outp2 0     sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
-xcln2 outn2 0     sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
-xcsp2 cmfb2 outp2 sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5
-xcsn2 cmfb2 outn2 sky130_fd_pr__cap_mim_m3_1 w=8.5  l=8.5
+* The DC loops below are open above 1 Hz. cmfb takes 1 Gohm because the
+* junction leakage of the CMFB switches would drop 0.1 V across 100 Gohm.
+vshp   outn  shp   0.75
+rdcp   shp   sump  100G
+vshn   outp  shn   0.75
+rdcn   shn   sumn  100G
+bcm    cmref 0     v = v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)
+rcm    cmref cmfb  1G
 
-vshp2 outn2 shp2  0.75
-rdcp2 shp2  sump2 100G
-vshn2 outp2 shn2  0.75
-rdcn2 shn2  sumn2 100G
-bcm2  cmref2 0    v = v(vbn) + 0.5*(v(outp2) + v(outn2)) - 0.9
-rcm2  cmref2 cmfb2 100G
+* ota1 tail copy
+* The extracted netlist renumbers its devices, so the tail's saturation
+* margin is read from a bench copy of one tail unit at the tail's gate and
+* drain voltages.
+brtd   rtd   0 v = v(xdut.xota.tail)
+xrtail rtd   vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------- loop with current injection
+xdut2  vdda vssa vddd vssd inp inn vrefp2 vrefn2 vcm2 vcm_sum2 vbn2
++      sump2 sumn2 gp2 gn2 outp2 outn2 cmfb2 cal rst
++      p1e p1eb p1d p1db p2e p2eb p2d p2db d1p d1pb d1n d2p d2pb d2n
++      vbp2 vcasp2 vcasn2 vbn2 integrator1
+vyp    sump2 jp2   0
+vxp    jp2   gp2   0
+iinp   0     jp2   dc 0 ac  1
+vyn    sumn2 jn2   0
+vxn    jn2   gn2   0
+iinn   0     jn2   dc 0 ac -1
+
+xlwp2  outp2 0     sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xlwn2  outn2 0     sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xl2p2  outp2 0     sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
+xl2n2  outn2 0     sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
+
+vshp2  outn2 shp2  0.75
+rdcp2  shp2  sump2 100G
+vshn2  outp2 shn2  0.75
+rdcn2  shn2  sumn2 100G
+bcm2   cmref2 0    v = v(vbn2) + 0.5*(v(outp2) + v(outn2)) - v(vcm2)
+rcm2   cmref2 cmfb2 1G
 
 .control
 set num_threads=1
 op
-let vcm    = 0.5*(v(outp) + v(outn))
-let cmerr  = abs(vcm - 0.9)
-let vdstail = abs(@m.xdut.xpt.msky130_fd_pr__pfet_01v8[vds])
-let vdsat   = abs(@m.xdut.xpt.msky130_fd_pr__pfet_01v8[vdsat])
+let vocm   = 0.5*(v(outp) + v(outn))
+let cmerr  = abs(vocm - 0.9)
+let vdstail = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vds])
+let vdsat   = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vdsat])
 let margin = vdstail - vdsat
-echo "vout_cm = $&vcm"
+echo "vout_cm = $&vocm"
 echo "tail_vds_margin_v = $&margin"
-print v(sump) v(sumn) v(cmfb) v(vbn) v(xdut.foldp) v(xdut.tail) v(xdut.loadp)
+print v(sump) v(sumn) v(cmfb) v(vbn) v(vcm) v(outp) v(outn)
 if cmerr > 0.05
   echo "cm_error = output common mode off by more than 50 mV"
   quit

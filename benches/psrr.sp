@@ -2,72 +2,86 @@
 * ------------------------------------------------------------------------------
 * psrr.sp -- first integrator frozen in phase 1, ripple on vdda, .ac
 * ------------------------------------------------------------------------------
+.include ../cells/integrator1.spice
+
+* ---------------------------------------------------------------- supplies and references
 * Differential output appears only through mismatch, so without it psrr_db is
 * limited only by the 1e-15 V floor below.
+vdda   vdda  0 dc {vdd} ac 1
+vddd   vddd  0 {vddd}
+vssa   vssa  0 0
+vssd   vssd  0 0
+vrp    vrp   0 1.2
+vrn    vrn   0 0.6
+rrp    vrp   vrefp 50
+rrn    vrn   vrefn 50
+vip    inp   0 0.9
+vin    inn   0 0.9
+xbias  vdda vssa vbp vcasp vcasn vbn vcm_sum bias
 
-vdda  vdda  0  dc {vdd} ac 1
-vddd  vddd  0  {vddd}
-xbias vdda 0 vbp vcasp vcasn vbn vcm_sum bias
+* ---------------------------------------------------------------- frozen phase 1
+* C1b integrates with decision 1 high, C1a samples the input. The phase-2
+* decisions stay low, as the DAC gating holds them.
+vp1e   p1e   0 {vddd}
+vp1eb  p1eb  0 0
+vp1d   p1d   0 {vddd}
+vp1db  p1db  0 0
+vp2e   p2e   0 0
+vp2eb  p2eb  0 {vddd}
+vp2d   p2d   0 0
+vp2db  p2db  0 {vddd}
+vd1p   d1p   0 {vddd}
+vd1pb  d1pb  0 0
+vd1n   d1n   0 0
+vd2p   d2p   0 0
+vd2pb  d2pb  0 {vddd}
+vd2n   d2n   0 0
+vrst   rst   0 0
+vcal   cal   0 0
 
-* references and their 0.9 V midpoint, each through 50 ohm
-vrp   vrp0  0  1.2
-rrp   vrp0  vrefp 50
-vrn   vrn0  0  0.6
-rrn   vrn0  vrefn 50
-vmid  vmid0 0  0.9
-rmid  vmid0 vcm   50
+* ---------------------------------------------------------------- first integrator
+xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm vcm_sum vbn
++      sump sumn sump sumn outp outn cmfb cal rst
++      p1e p1eb p1d p1db p2e p2eb p2d p2db d1p d1pb d1n d2p d2pb d2n
++      vbp vcasp vcasn vbn integrator1
 
-* ------------------------------------------------------------------------------
-* ota1 and its CMFB in phase 1: p1 high, p2 low, pair a across the sense caps
-* ------------------------------------------------------------------------------
-xdut  vdda 0 sump sumn outp outn cmfb vbp vcasp vcasn vbn ota1
-xcmfb vdda 0 vddd 0 outp outn cmfb vcm vbn vddd 0 0 vddd sc_cmfb
+* resonator input, as in settle
+xlwp   outp  0     sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xlwn   outn  0     sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xl2p   outp  0     sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
+xl2n   outn  0     sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
 
-* In a frozen phase the bootstrapped switches of integrator1 have no DC path
-* on their gate node, and .op leaves them off. The switched capacitors of the
-* phase therefore stand as plain capacitors.
-* Cint1, 3 x 1 pF a side, outp onto sumn and outn onto sump
-xci1p sumn  outp  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xci2p sumn  outp  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xci3p sumn  outp  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xci1n sump  outn  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xci2n sump  outn  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xci3n sump  outn  sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* C1b integrating, bottom plates on the references (decision 1)
-xc1p  sumn  vrefp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xc1n  sump  vrefn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* resonator input (as pm_integrator) and wire loads (as integrator1)
-xclp  outp  0     sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
-xcln  outn  0     sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
-cwop  outp  0     20f
-cwon  outn  0     20f
-cwsp  sump  0     10f
-cwsn  sumn  0     10f
+* ota1 tail copy
+* The extracted netlist renumbers its devices, so the tail's saturation
+* margin is read from a bench copy of one tail unit at the tail's gate and
+* drain voltages.
+brtd   rtd   0 v = v(xdut.xota.tail)
+xrtail rtd   vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DC loops, open at 20 kHz, where the common-mode loop is the capacitive one
 * of sc_cmfb. cmfb takes 1 Gohm, not 100 Gohm: the junction leakage of the
 * CMFB switches (1 pA at tt) would drop 0.1 V across 100 Gohm. Against 10 Gohm
 * it moves psrr_cm_db by 0.1 dB.
-vshp  outn  shp   0.75
-rdcp  shp   sump  100G
-vshn  outp  shn   0.75
-rdcn  shn   sumn  100G
+vshp   outn  shp   0.75
+rdcp   shp   sump  100G
+vshn   outp  shn   0.75
+rdcn   shn   sumn  100G
 * refresh level: the fixed point of sc_cmfb, cmfb - vbn = vout_cm - vcm
-bcm   cmref 0     v = v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)
-rcm   cmref cmfb  1G
+bcm    cmref 0     v = v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)
+rcm    cmref cmfb  1G
 
 .control
 set num_threads=1
 save vdda outp outn sump sumn cmfb vbn vcm
 op
-let vocm   = 0.5*(v(outp) + v(outn))
-let cmerr  = abs(vocm - 0.9)
-let vdstail = abs(@m.xdut.xpt.msky130_fd_pr__pfet_01v8[vds])
-let vdsat   = abs(@m.xdut.xpt.msky130_fd_pr__pfet_01v8[vdsat])
-let margin = vdstail - vdsat
+let vocm    = 0.5*(v(outp) + v(outn))
+let cmerr   = abs(vocm - 0.9)
+let vdstail = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vds])
+let vdsat   = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vdsat])
+let margin  = vdstail - vdsat
 echo "vout_cm = $&vocm"
 echo "tail_vds_margin_v = $&margin"
-print v(sump) v(sumn) v(cmfb) v(vbn)
+print v(sump) v(sumn) v(cmfb) v(vbn) v(vcm)
 if cmerr > 0.05
   echo "rejected: output common mode more than 50 mV from 0.9 V, psrr not run"
   quit

@@ -115,13 +115,4 @@ xmd1p  d1nb  d1n  vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.4
 xmd2n  d2nb  d2n  vssd vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmd2p  d2nb  d2n  vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* ---------------------------------------------------------------- wire loads, estimated
-cwsp   sump  vssa 10f
-cwsn   sumn  vssa 10f
-cwop   outp  vssa 20f
-cwon   outn  vssa 20f
-cwbap  bap   vssa 15f
-cwban  ban   vssa 15f
-cwbbp  bbp   vssa 15f
-cwbbn  bbn   vssa 15f
 .ends integrator1

@@ -24,9 +24,9 @@ xsnp   bot    p2b    vrefn  vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 a
 * gives xmr the drain voltage of xma.
 xma    gp0    vg     x      vssa sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmr    dr     vg     rep    vssa sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpr    dr     dr     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=32
+xpr    dr     dr     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=32 m=32
 * sink twice the pump current
-xsink  rep    gn     vssa   vssa sky130_fd_pr__nfet_01v8 w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xsink  rep    gn     vssa   vssa sky130_fd_pr__nfet_01v8 w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 * The leak stack (about 30 nA) keeps the pump from stalling with rep high
 * at power-up. It moves rep by only a few mV.
 xl1    rep    vg     l1     vssa sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -50,11 +50,11 @@ xmg    vg     vg     vssa   vssa sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.15 a
 * ------------------------------------------------------------------------------
 * Mirror master, filter and sink branch
 * ------------------------------------------------------------------------------
-xp0    gp0    gp0    vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=32
+xp0    gp0    gp0    vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=32 m=32
 * The filter needs the PMOS because gp0 starts near vdda before the pump runs.
 xrfn   gp0    vdda   gp     vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10   ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrfp   gp0    vssa   gp     vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb    gn     gp0    vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
+xpb    gn     gp0    vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=16 m=16
 xcg    vdda   gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9  as=2.9  pd=20.6 ps=20.6
 xnd    gn     gn     vssa   vssa sky130_fd_pr__nfet_01v8 w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -62,16 +62,17 @@ xnd    gn     gn     vssa   vssa sky130_fd_pr__nfet_01v8 w=2    l=10   ad=0.58 a
 * Output cells
 * ------------------------------------------------------------------------------
 * unit 5.1 nA, 1/32 of the pump current
-* Copies made with m share one mismatch draw.
-xu4    d4     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
-xu3    d3     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8
-xu2    d2     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=4
-xu1    d1     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=2
+* Copies made with m share one mismatch draw, and mult = m scales that draw
+* to the total gate area, as for separately drawn units.
+xu4    d4     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=16 m=16
+xu3    d3     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=8 m=8
+xu2    d2     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=4 m=4
+xu1    d1     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=2 m=2
 xu0    d0     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58
 * half cell, two units in series
 xuh1   dh1    gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58
 xuh2   dh     gp     dh1    vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58
-xuf    df     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
+xuf    df     gp     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.5  l=5    ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=16 m=16
 
 * ------------------------------------------------------------------------------
 * Steering switches

@@ -93,6 +93,55 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    8-core machine, against an aim of 12 minutes. Its time-out is 40 minutes. The time goes into the phase edges, where about
    250 time points of five to nine iterations each fall in every half cycle.
 
+1.9 Output common mode spread by multiplied devices
+   Over the 30 mismatch samples of the psrr bench at tt the ota1 output common
+   mode spanned 0.844 to 0.947 V (sigma 29 mV), and one sample lay 55.5 mV
+   low, outside the 50 mV window in which the bench judges supply rejection.
+   The spread followed the ratio of the ota1 tail current to the bias branch
+   that sets vbn (10.7 to 12.9 against 12), which the switched-capacitor CMFB
+   must absorb in the gate voltage of the sinks. The kit draws one mismatch
+   per instance, scaled by 1/sqrt(l w mult), and m copies share that draw, so
+   the 48-unit tail mismatched as much as a single 4 um by 1 um device. Fix:
+   mult equal to m on every multiplied device of bias, ota1, ota2 and
+   trim_dac, so that each draw is scaled to the total gate area, as it is for
+   units drawn apart. The output common mode then spans 0.876 to 0.927 V
+   (sigma 13.9 mV) and every sample is judged (psrr bench at tt, 30 samples,
+   schematic).
+
+1.10 False pole in the loop-gain bench
+   When pm_integrator was moved onto the whole first integrator, frozen in
+   phase 1, its phase margin fell from 79 to 35 degrees at tt, with 7 degrees
+   of extra lag already at 1 MHz. The voltage-injection and current-injection
+   copies shared the 50 ohm references and vcm_sum, so the current of one
+   copy's C1b moved the other copy's summing node, and the combined loop gain
+   showed a pole near 7 MHz that the circuit does not have. Fix: each copy has
+   its own reference resistors and bias. The margin is then 86.5 degrees at
+   tt, with the crossover at 86 MHz, higher than with the bare OTA because the
+   C1b switch resistance lifts the feedback factor at high frequency.
+
+1.11 Supply coupling into one input of the drawn OTA
+   The first extraction of the drawn integrator gave 53.4 dB of supply
+   rejection at tt without mismatch, where the schematic gives none to
+   measure. The gn trunk of ota1 ran beside its vdda trunk, with 6.28 fF of
+   coupling against 0.36 fF on gp, and 6 fF of difference on a 3 pF
+   integrator is 2 mV/V at the output. Fix: the ota1 trunks are ordered inp,
+   vssa, inn, vbn, vdda, so that each input has a quiet neighbour and vdda
+   is one trunk further away. The coupling is then 1.94 fF on gn and 0.36 fF
+   on gp, and the psrr bench gives 62.0 dB at tt and 59.4 to 64.0 dB over its
+   30 mismatch samples (extracted). Putting the outputs beside the inputs
+   instead added 4.6 fF across Cint1 and doubled the settling error.
+
+1.12 Extracted modulator too slow
+   The whole modulator on the extracted first integrator had not finished at
+   tt after 35 minutes on an otherwise idle core, against 15 minutes on the
+   schematic. Magic extracts every finger of a device as its own MOSFET, 371
+   in all, where the schematic has one instance with m. Fix: `make layout`
+   merges the fingers that share all four nets into one instance with m and
+   mult equal to the finger count (python/becnotch/netlist.py), and the
+   modulator configuration simulates that netlist. Over the first 4 us at tt
+   it takes 50 s of CPU against 80 s unmerged and 46 s on the schematic.
+   Dropping the coupling capacitors under 0.5 fF saved nothing more.
+
 2. Points looked at without a failure
 -------------------------------------
 
@@ -121,11 +170,204 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    11 mV low at tt (cmfb_recovery). Both CMFBs take it as their target, so
    the output common modes follow it and the loop is unaffected.
 
-2.5 Output common mode under mismatch
-   The switched-capacitor CMFB settles where cmfb - vbn = vout_cm - vcm, so
-   the output common mode moves by whatever gate voltage the sinks need to
-   balance the mismatched bias currents. Over the 30 samples of the psrr
-   bench at tt it spans 0.844 to 0.947 V (sigma 29 mV), and one sample lies
-   55.5 mV low, outside the 50 mV window in which the bench judges supply
-   rejection. A larger share of the sink current under CMFB control would
-   cut the spread.
+2.5 Power-up from a supply ramp
+   The powerup bench runs the whole modulator at ss_cold from a 10 us ramp of
+   vdda and vddd that starts at 0 V. The references and the input common mode
+   rise in proportion to the supply, rst_n is released at 5 us, and rst is
+   driven as cal_ctrl will drive it, high from the next master cycle (5.08 us)
+   to the end of cycle 224 (92.58 us). Sixty master cycles at zero input and
+   forty at half scale follow. The start-up pulls vbp to ground from 4.5 us
+   (vdda at 0.73 V), and the core conducts from 7 us, once vdda passes about
+   1.15 V. The sink bias vbn is within 5 % of its final 0.893 V at 8.6 us, and
+   vbp follows vdda at a Vsg of 1.245 V from the end of the ramp. Around the
+   end of the ramp both OTA outputs are still high (common modes up to 1.22 V
+   at x1 and 1.12 V at the resonator), and the charge that the CMFB refresh
+   and the resonator dump return to vcm from plates near those levels pulls
+   vcm up to 0.995 V. vcm is within 10 mV of its final 0.895 V at 11.7 us, and
+   both output common modes are within 10 mV of theirs (0.896 V and 0.897 V)
+   at 13.3 us and 13.7 us, about 79 us before rst falls. While rst is high the
+   comparator keeps deciding and the DAC keeps charging ota1, so x1 still
+   moves by up to 80 mV inside a phase and ends each phase within 40 mV of
+   zero. The comparator input stays within 10 mV. The figures after rst falls
+   are given below (run powerup at ss_cold, schematic, 23 minutes), beside
+   those of the modulator bench at ss_cold from the sign-off run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Limit
+        - powerup, ss_cold
+        - modulator, ss_cold
+      * - swing_x1 (peak differential x1, V)
+        - max 0.6
+        - 0.405
+        - 0.397
+      * - swing_resonator (peak differential output, V)
+        - max 0.7
+        - 0.540
+        - 0.534
+      * - density error (%FS)
+        - max 5
+        - 1.63
+        - 0.028
+      * - decision errors (count)
+        - max 0
+        - 0
+        - 0
+      * - x1 and resonator output common mode (V)
+        -
+        - 0.895, 0.898
+        - 0.895, 0.898
+      * - analog supply current after release (uA)
+        -
+        - 403
+        - 404
+
+   The density error comes from the half-scale window, which holds only 30
+   master cycles (60 decisions, so one decision is 3.3 %FS of it). The
+   densities are -0.0002 at zero input and 0.516 at half scale. One comparator
+   input lay within 2 mV of zero at its latch edge.
+
+3. Corner crossings
+-------------------
+
+The signed-off corners tie the resistors and capacitors to the process corner, and they pair the slow process with the low supply and the fast process with the high one. Each block's shortest bench is also run once, outside CI, at five crossings that the specification's ranges allow, with vddd equal to vdd: ss at 1.62 V with low passives at -40 C and at 85 C (ss_cold_plow, ss_hot_plow), ff at 1.62 V and 85 C with low and with high passives (ff_hot_lv, ff_hot_lv_phigh), and ff at 1.98 V and -40 C with high passives (ff_cold_phigh).
+
+.. crossings table start
+
+The table below is generated by ``make crossings`` from runs with the first integrator extracted and the other blocks from schematic, one ``signoff sim`` of crossings/crossings.toml for each crossing. A figure outside its limit is marked (miss), and a figure that a run did not print is marked missing or not run. The psrr bench runs once without mismatch, so its figure is the rejection that the asymmetry of the drawn integrator leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench figure
+     - Limit
+     - ss_cold_plow
+     - ss_hot_plow
+     - ff_hot_lv
+     - ff_hot_lv_phigh
+     - ff_cold_phigh
+   * - startup.settle_us
+     - max 20 us
+     - 9.71
+     - 9.79
+     - 9.68
+     - 8.95
+     - 8.19
+   * - pm_integrator.pm_deg
+     - min 55 deg
+     - 79.3
+     - 84.3
+     - 85.9
+     - 89.2
+     - 83.4
+   * - pm_integrator.tail_vds_margin_v
+     - no row
+     - 0.136
+     - 0.276
+     - 0.288
+     - 0.405
+     - 0.609
+   * - pm_resonator.pm_deg
+     - min 55 deg
+     - 75.4
+     - 76.8
+     - 77.7
+     - 79.9
+     - 77.8
+   * - settle.error_pct
+     - max 0.2 %
+     - 0.145
+     - 0.353 (miss)
+     - 0.304 (miss)
+     - 0.135
+     - 0.120
+   * - psrr.vout_cm
+     - no row
+     - 0.898
+     - 0.917
+     - 0.909
+     - 0.908
+     - 0.901
+   * - psrr.psrr_db
+     - min 50 dB
+     - 49.7 (miss)
+     - 43 (miss)
+     - 48 (miss)
+     - 62
+     - 67
+   * - psrr.psrr_cm_db
+     - no row
+     - 5.5
+     - -2.0
+     - 3.7
+     - 19.9
+     - 32.4
+   * - cmfb_recovery.cm_error_mv
+     - max 50 mV
+     - 20.7
+     - 12.1
+     - 13.9
+     - 14.3
+     - 20.4
+   * - resonator.w_small
+     - 0.776 to 0.824
+     - 0.7989
+     - 0.7981
+     - 0.7983
+     - 0.8004
+     - 0.8006
+   * - resonator.w_large
+     - 0.776 to 0.824
+     - 0.7989
+     - 0.7974
+     - 0.7977
+     - 0.8004
+     - 0.8006
+   * - resonator.c2_small
+     - 0.504 to 0.536
+     - 0.5170
+     - 0.5166
+     - 0.5166
+     - 0.5201
+     - 0.5194
+   * - resonator.c2_large
+     - 0.504 to 0.536
+     - 0.5170
+     - 0.5114
+     - 0.5123
+     - 0.5200
+     - 0.5193
+   * - trim_dac.lsb_c1_mv
+     - no row
+     - 1.001
+     - 1.007
+     - 1.012
+     - 1.042
+     - 1.052
+   * - tgate.ron_max_ohm
+     - no row
+     - 696
+     - 976
+     - 711
+     - 696
+     - 392
+   * - comparator.decision_ns
+     - no row
+     - 0.87
+     - 0.81
+     - 0.56
+     - 0.56
+     - 0.38
+   * - comparator.sign_errors
+     - no row
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+.. crossings table end
+
+Settling and supply rejection miss their rows at the crossings with low resistors and capacitors. With low resistors the beta-multiplier current is 1.6 times that at ss_hot (8.28 uA against 5.04 uA in the startup bench), the folding sinks need a Vdsat of 0.47 to 0.50 V, and the PMOS loads of ota1 sit at or below their Vdsat even at rest. At the end of the settle step x1p is at 0.70 V, which leaves the NMOS cascode on that side in triode (Vds 0.12 V against a Vdsat of 0.15 V, from a copy of the settle bench that saves the ota1 devices on the schematic). The step is complete at 170 ns, within 0.0005 % of the value settled in the held phase, but short of the ideal step, and the DC gain of pm_integrator is 65.2 dB and 67.3 dB at ss_hot_plow and ff_hot_lv against 72.8 dB at ss_hot. On the schematic the settling error there was 0.226 % and 0.2004 %. The drawn integrator adds about 0.06 % of gain error from its coupling capacitance (section 1.11), which gives the 0.353 % and 0.304 % above. With the loads out of saturation the common-mode loop also loses its gain, the common-mode supply rejection falls from about 20 dB to between -2.0 and 5.5 dB, and the asymmetry of the drawn integrator turns that common-mode ripple into 43 to 49.7 dB of differential supply rejection. The same loss shows in c2_large of the resonator (0.511 and 0.512), which is still within its row. The cure is more headroom for the ota1 loads and cascodes at high bias current, or a bias current that follows the resistors less. Both misses are listed in signoff/pending.
