@@ -161,8 +161,10 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
 
 2.3 Half-LSB cell
    The half cell is two unit PMOS in series and gives 0.55 to 0.57 of a unit
-   (trim_dac bench, all corners) instead of 0.5. The search then rounds at
-   0.57 LSB. Left for the trim DAC work on the assembled top level.
+   in the trim_dac bench and 0.53 to 0.59 of the mean LSB through the top
+   level (trim_top, CI run, every corner), instead of 0.5. The search then
+   rounds at up to 0.59 LSB, 0.6 mV at the input, which leaves margin to the
+   1.5 mV offset row. It was kept.
 
 2.4 Reference midpoint under the resonator dump
    The four dump switches of the resonator are bootstrapped from vcm and take
@@ -228,6 +230,21 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    master cycles (60 decisions, so one decision is 3.3 %FS of it). The
    densities are -0.0002 at zero input and 0.516 at half scale. One comparator
    input lay within 2 mV of zero at its latch edge.
+
+2.6 Drawn first integrator
+   The extracted first integrator settles as fast as the schematic (the
+   held-phase error is 0.005 %), but its step falls about 0.06 % short of
+   the ideal, because coupling capacitance of the long buses adds to Cint1
+   and to the summing nodes. Spacing and a vssa shield track between the two
+   halves of each wiring channel took the settling error from 0.365 % to
+   0.133 % at tt. Its output common mode sits 20 mV lower in the settle bench
+   (0.877 to 0.882 V against 0.900 V on the schematic). Removing the
+   couplings of the CMFB nets in a copy of the netlist recovered about half
+   of the shift, and the rest was not traced. In the whole modulator the x1
+   common mode is 0.895 to 0.901 V. At ff_cold the zero-input density of the
+   modulator is 0.0055 against 0.0001 at the other corners, about 3 mV of
+   offset that the schematic does not show, and it was not traced either.
+   The trim range covers it.
 
 3. Corner crossings
 -------------------

@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before circuit design, and again after the first circuit was assembled and after the plan was revised. Findings O1 to B4 come from the first review, R1 to R7 from the review of the first circuit, V1 to V4 from the review of the revised plan, and the last three rows from a second reading of the plan. The table below lists each finding with its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it. Pending means that the part which covers the finding is not built yet.
+The plan was reviewed before circuit design, and again after the first circuit was assembled and after the plan was revised. Findings O1 to B4 come from the first review, R1 to R7 from the review of the first circuit, V1 to V4 from the review of the revised plan, the next three rows from a second reading of the plan, and M1 to M4 from the work on corners, mismatch and the drawn first integrator. The table below lists each finding with its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it. Pending means that the part which covers the finding is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - Input pair tail keeps 0.15 V at ss_cold with vcm_sum at 0.30 V
      - medium
      - vcm_sum is 0.15 V, n-well tied to the pair source
-     - pm_integrator prints tail_vds_margin_v (0.156 V at ss_cold) and the modulator bench ota1_tail_vds_margin_v over the whole run; settle prints sum_min_v (-0.094 V at ss_cold, -0.103 V at ff_cold)
+     - pm_integrator and psrr print tail_vds_margin_v from a bench copy of one tail unit at the tail's gate and drain voltages, settle prints ota1_tail_vsd_min_v over the step and sum_min_v at every corner. The modulator bench no longer prints the tail figures, because the extracted netlist renames the inner nets of the integrator inside the top level
    * - O4
      - .ac benches have no DC operating point
      - medium
@@ -113,7 +113,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - The half-LSB cell raised the density, so the search ended up to 1.5 LSB low
      - medium
      - Half cell steers into outn; a higher code raises the density, trim_half lowers it
-     - trim_dac bench prints the signed step of every weight and the half cell; logic bench sweep pending (cal_ctrl)
+     - trim_dac and trim_top benches print the signed step of every weight and the half cell; logic bench sweep pending (cal_ctrl)
    * - R7
      - At the default trtol the StrongARM took the wrong branch for inputs up to 0.19 V in a quarter of the decisions
      - high
@@ -128,7 +128,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - A 16-cycle reset released during the supply ramp ends before the bias has started
      - high
      - cal_ctrl holds rst from the first master cycle to cycle 224 and starts counting at cycle 256
-     - pending (cal_ctrl and a power-up run of the whole modulator)
+     - `make powerup`, the whole modulator at ss_cold on a 10 us ramp with rst driven as cal_ctrl will drive it, meets every swing, function and decision limit after release (design notes, section 2.5); cal_ctrl pending
    * - V3
      - The settle and agreement benches start from the rail operating point
      - medium
@@ -143,7 +143,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - A reversed or dead trim DAC meets every row, because no bench runs the transistor DAC into the first summing nodes with the cal short on
      - high
      - A bench of the top level's trim wiring with cal_short on, printing the sign and the signed step of each weight at every corner and mismatch sample
-     - pending (trim DAC bench on the assembled top level)
+     - trim_top bench through becnotch.spice with cal_short on: trim_sign row at tt with the planted fault trim_outputs_swapped, trim_lsb row at every corner, trim_lsb_mismatch over 20 samples in `make mc`
    * - SNDR noise
      - The model is silent in transient, so the SNDR row can pass with excess circuit noise, and a single signal phase hides up to 1 dB
      - high
@@ -154,3 +154,23 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - medium
      - Signs fixed: a higher code raises the density, trim_half lowers it, in trim_dac, cal_ctrl and the model alike
      - As R6
+   * - M1
+     - The m copies of a device share one mismatch draw, so the 48-unit ota1 tail mismatched as one unit and one psrr sample had its output common mode 55.5 mV low
+     - medium
+     - mult equal to m on every multiplied device, which scales the draw to the total gate area
+     - supply_rejection row over 30 samples, which judges every sample only within 50 mV of the common-mode target
+   * - M2
+     - A loop-gain bench whose two copies share the references reads a false pole and 35 degrees of margin
+     - medium
+     - Each copy of pm_integrator has its own reference resistors and bias
+     - phase_margin_integrator row at every corner
+   * - M3
+     - The gn trunk of the drawn ota1 beside vdda gave 53 dB of supply rejection without mismatch
+     - high
+     - Trunks ordered inp, vssa, inn, vbn, vdda
+     - supply_rejection row on the extracted integrator
+   * - M4
+     - Low resistors and capacitors at 1.62 V raise the bias current 1.6 times and take the ota1 loads out of saturation, so settling and supply rejection miss at two and three crossings outside the signed-off corners
+     - medium
+     - Open: more headroom for the ota1 loads and cascodes, or a bias current that follows the resistors less
+     - `make crossings` (design notes, section 3); listed in signoff/pending

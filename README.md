@@ -16,54 +16,81 @@ The loop is a delaying integrator, a double-sampled resonator that also sums the
 
 ## 2. Results
 
-The table below gives each row of the specification and each project row with its figure at every corner. All figures come from the schematic, in `signoff sim` runs of this revision (benches modulator, startup, pm_integrator, pm_resonator, settle, psrr, cmfb_recovery, resonator and trim_dac at tt, ss_hot, ss_cold and ff_cold). A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
+The table below gives each row of the specification and each project row with its figure at every corner. All figures come from the CI run of this revision (`signoff run signoff/becnotch.toml` on a clean clone), with the first integrator extracted from its layout and every other block from schematic. A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, function (density error, %FS) | max 5 | 0.013 | 0.021 | 0.028 | 0.009 |
-| supply_current (uA, judged at tt) | max 1200 | 646 | 605 | 404 | 650 |
-| swing_x1 (peak differential x1, V) | max 0.6 | 0.441 | 0.392 | 0.397 | 0.464 |
-| swing_resonator (peak differential output, V) | max 0.7 | 0.419 | 0.453 | 0.534 | 0.351 |
+| function_tt, function (density error, %FS) | max 5 | 0.013 | 0.021 | 0.027 | 0.546 |
+| supply_current (uA, judged at tt) | max 1200 | 646 | 605 | 404 | 651 |
+| swing_x1 (peak differential x1, V) | max 0.6 | 0.440 | 0.431 | 0.453 | 0.449 |
+| swing_resonator (peak differential output, V) | max 0.7 | 0.402 | 0.429 | 0.498 | 0.382 |
 | decision_errors (count) | max 0 | 0 | 0 | 0 | 0 |
-| cmfb_recovery (mV) | max 50 | 5.8 | 5.0 | 10.9 | 6.6 |
+| cmfb_recovery (mV) | max 50 | 17.3 | 13.6 | 18.6 | 21.0 |
 | resonator_w, resonator_w_large | 0.776 to 0.824 | 0.800, 0.800 | 0.800, 0.800 | 0.800, 0.801 | 0.799, 0.799 |
 | resonator_c2, resonator_c2_large | 0.504 to 0.536 | 0.518, 0.518 | 0.520, 0.520 | 0.521, 0.521 | 0.516, 0.516 |
 | startup (us) | max 20 | 8.76 | 9.35 | 9.22 | 8.33 |
-| phase_margin_integrator (deg) | min 55 | 79.5 | 80.6 | 78.6 | 77.6 |
-| phase_margin_resonator (deg) | min 55 | 78.3 | 79.6 | 77.5 | 76.1 |
-| settling (%) | max 0.2 | 0.073 | 0.082 | 0.067 | 0.078 |
-| supply_rejection (dB, 30 samples at tt) | min 50 | 71.2 to 110.3 in 29 samples, 1 rejected | | | |
-| supply_rejection_stretch (dB, stretch) | min 60 | 71.2 to 110.3 in 29 samples, 1 rejected | | | |
+| phase_margin_integrator (deg) | min 55 | 84.8 | 88.1 | 82.2 | 80.5 |
+| phase_margin_resonator (deg) | min 55 | 78.3 | 79.5 | 77.5 | 76.1 |
+| settling (%) | max 0.2 | 0.134 | 0.150 | 0.130 | 0.133 |
+| supply_rejection (dB, 30 samples at tt) | min 50 | 59.7 to 63.8 | | | |
+| supply_rejection_stretch (dB, stretch) | min 60 | 59.7 to 63.8, misses in some samples | | | |
+| trim_sign (judged at tt) | min 0.5 | +1 | +1 | +1 | +1 |
+| trim_lsb (mV) | 0.8 to 1.3 | 0.975 | 0.990 | 0.981 | 0.958 |
+| offset_before_trim (mV, 20 samples at tt) | max 12 | 0.02 to 2.61 (signed -2.61 to +1.70) | | | |
 | sndr, sndr_stretch, mismatch_folding, offset_after_calibration, model_agreement | | model not built | | | |
 
-The modulator bench also prints the figures below, which no row judges. The tail margin is the smallest Vds minus Vdsat of the ota1 tail over the run after reset, and the decision time is taken for the decision with the smallest input, from the 50% point of the falling phase until the StrongARM outputs are half a supply apart.
+The trim_top bench gives the signed step of every weight through the top level's wiring with cal_short on, in LSB of its own mean. The half cell lowers the density, as the search needs.
+
+| Step (LSB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| weight 1 | 1.062 | 1.067 | 1.073 | 1.015 |
+| weight 2 | 2.019 | 2.040 | 2.034 | 1.971 |
+| weight 4 | 3.992 | 4.013 | 4.014 | 3.994 |
+| weight 8 | 8.014 | 8.009 | 7.995 | 8.006 |
+| weight 16 | 15.913 | 15.871 | 15.885 | 16.015 |
+| half cell | -0.557 | -0.550 | -0.528 | -0.585 |
+
+The benches also print the figures below, which no row judges. The tail margin is Vds minus Vdsat of the ota1 tail at the operating point of pm_integrator, read from a bench copy of one tail unit. The decision time is taken for the modulator's decision with the smallest input, from the 50% point of the falling phase until the StrongARM outputs are half a supply apart.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| ota1 tail Vds margin (V) | 0.286 | 0.162 | 0.125 | 0.430 |
-| decision time after the phase edge (ns) | 1.83 | 2.65 | 3.41 | 1.30 |
-| x1 and resonator output common mode (V) | 0.898, 0.901 | 0.897, 0.900 | 0.895, 0.898 | 0.899, 0.901 |
+| ota1 tail Vds margin (V) | 0.419 | 0.377 | 0.203 | 0.540 |
+| ota1 GBW (MHz) and DC gain (dB) | 86.4, 76.2 | 66.1, 72.4 | 64.5, 77.3 | 113.0, 78.4 |
+| decision time after the phase edge (ns) | 1.78 | 2.54 | 2.90 | 1.30 |
+| x1 and resonator output common mode (V) | 0.897, 0.901 | 0.896, 0.900 | 0.895, 0.899 | 0.901, 0.901 |
+| x1 common mode in the settle bench (V) | 0.879 | 0.882 | 0.881 | 0.877 |
 
-The settling and supply-rejection rows are for the extracted first integrator, which is not drawn yet. The trim_dac bench, which no row judges yet, gives an LSB of 1.025 to 1.038 mV against the C1 of each corner, every weight within 0.002 LSB of its value, and a half-LSB step of -0.55 to -0.57 LSB.
+The density error at ff_cold comes from the zero-input segment, whose density is 0.0055 there against 0.0001 at the other corners. On the schematic it was 0.009 %FS, so the drawn integrator adds about 3 mV of offset at that corner. The 20 mismatch samples of trim_lsb_mismatch run in `make mc`, outside CI, because trim_top takes 8 to 12 minutes a run. Its run of this revision at tt (extracted integrator) gave an LSB of 0.941 to 1.013 mV over the 20 samples and the nominal run, and a half-cell step of -0.53 to -0.63 LSB. Runs at corner crossings outside the signed-off corners, and a power-up from a supply ramp, are recorded in doc/design_notes.rst.
 
-## 3. Bench run times
+## 3. Drawn first integrator
 
-The run times below are wall times of one ngspice thread each, from the CI run of this revision, in which the benches of all four corners run side by side on an 8-core machine. They are upper bounds for an idle machine. The modulator bench misses its aim of 12 minutes per corner. At trtol = 3 it took 11.5 min at tt, but that setting let decisions follow the previous one at ss_cold.
+The first integrator is drawn by layout/integrator1.tcl from the kit's device generators in Magic: ota1 with its input pair crossed over two rows, the sc_cmfb network, 13 bootstrapped switches, the gating logic and one array of 36 MIM units, in which C1a, C1b and Cint1 share one centroid inside a ring of dummies. The block is 569 um by 452 um. `make layout` draws it and runs Magic DRC, KLayout DRC on one thread, Netgen LVS against cells/integrator1.spice and capacitance extraction, and fails on any error. signoff/integrator1.toml holds the drawn block to zero DRC errors, an LVS match and the settling row on its extracted netlist, and its planted fault (a C1a unit strapped to the C1b track) fails LVS. doc/integrator1_layout.png shows the block.
+
+The modulator configuration simulates the extracted netlist with the fingers of each device merged into one multiplied instance. Extraction adds 5.3 pF of wiring capacitance, 56 fF on each summing node and 195 fF on each output, against the 10 fF and 20 fF that the schematic estimated.
+
+## 4. Bench run times
+
+The run times below are wall times of one ngspice thread each, from the CI run of this revision, in which the benches of all four corners run side by side on an 8-core machine with two more simulations of `make mc` running beside them. They are upper bounds for an idle machine, where the modulator took 25 minutes at tt and 30 at ff_cold. The whole CI run took 58 minutes, against an aim of 30, most of it in the modulator bench at ff_cold and the trim fault rerun after it. The configuration of the drawn integrator ran its settle bench in 1.4 to 2.5 minutes a corner.
 
 | Bench | Per corner |
 |---|---|
-| modulator (217 master cycles, trtol = 1) | 14.7 to 15.9 min (tt, ss_hot, ss_cold), 20.2 min (ff_cold) |
-| cmfb_recovery | 1.4 to 1.8 min (tt, ss), 4.3 min (ff_cold) |
-| resonator | 1.4 min |
-| settle | 0.6 min (tt, ss), 1.3 min (ff_cold) |
-| trim_dac | 20 s |
-| psrr | 1 s a sample |
-| startup, pm_integrator, pm_resonator | 1 s |
+| modulator (217 master cycles, trtol = 1, extracted integrator) | 40 to 43 min (tt, ss_hot, ss_cold), 48 min (ff_cold) |
+| trim_top | 10 to 12 min |
+| cmfb_recovery | 5.6 to 5.9 min (tt, ss), 12.3 min (ff_cold) |
+| resonator | 3.1 min |
+| settle | 3.3 min (ff_cold) |
+| offset | 0.9 to 1.6 min a sample |
+| psrr | a few seconds a sample |
+| startup, pm_integrator, pm_resonator | a few seconds |
 
-## 4. Set-up and use
+## 5. Set-up and use
 
-The project needs ngspice, Python 3 with numpy, scipy and pytest, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending.
+The project needs ngspice, Magic, Netgen, KLayout, Python 3 with numpy, scipy and pytest, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending.
 
 - `make typ` runs the whole modulator at typical, DC inputs at zero and half scale for 100 master cycles each after 16 cycles of rst.
 - `make corners` runs the same bench at every corner.
-- `make check` runs the tests and `signoff run` on each configuration in signoff/. It is the test command of CI (.ci/run).
+- `make layout` draws the first integrator and runs DRC, LVS and extraction on it.
+- `make mc` runs the benches whose rows take mismatch samples, at tt, with the 20 samples of the trim DAC through the top level.
+- `make crossings` runs each block's shortest bench at five crossings of process, supply, temperature and passives outside the signed-off corners, and writes its table into doc/design_notes.rst. It fails while any figure misses.
+- `make powerup` runs the whole modulator at ss_cold from a supply ramp, with rst driven as the calibration logic will drive it.
+- `make check` runs the tests, `make layout` and `signoff run` on each configuration in signoff/. It is the test command of CI (.ci/run).
