@@ -255,8 +255,7 @@ while w < nwin
 end
 
 * ---------------------------------------------------------------- figures
-* Steps and the LSB keep their sign, positive where x1 rises as for a
-* positive input.
+* Steps keep their sign, positive where x1 rises as for a positive input.
 * They are taken against the mean of the two code-16 windows, which takes
 * out a drift that is linear in time over the run.
 let off16         = 0.5*(off[0] + off[7])
@@ -267,16 +266,16 @@ let step_w4_mv    = off[4] - off16
 let step_w8_mv    = off[5] - off16
 let step_half_mv  = off[6] - off16
 let span          = step_w1_mv + step_w2_mv + step_w4_mv + step_w8_mv + step_w16_mv
-let lsb_mv        = span/31
+let lsb_mv        = abs(span)/31
 let trim_sign     = span/abs(span)
-let step_w1_lsb   = step_w1_mv/abs(lsb_mv)
-let step_w2_lsb   = step_w2_mv/abs(lsb_mv)
-let step_w4_lsb   = step_w4_mv/abs(lsb_mv)
-let step_w8_lsb   = step_w8_mv/abs(lsb_mv)
-let step_w16_lsb  = step_w16_mv/abs(lsb_mv)
-let step_half_lsb = step_half_mv/abs(lsb_mv)
+let step_w1_lsb   = step_w1_mv/lsb_mv
+let step_w2_lsb   = step_w2_mv/lsb_mv
+let step_w4_lsb   = step_w4_mv/lsb_mv
+let step_w8_lsb   = step_w8_mv/lsb_mv
+let step_w16_lsb  = step_w16_mv/lsb_mv
+let step_half_lsb = step_half_mv/lsb_mv
 let offset_code16_mv  = off16
-let repeat_code16_lsb = (off[7] - off[0])/abs(lsb_mv)
+let repeat_code16_lsb = (off[7] - off[0])/lsb_mv
 let fit_residual_uv   = sqrt(res)*1e6
 let ref_step_v        = 0.5*(ra + rb)
 
