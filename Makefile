@@ -5,7 +5,11 @@ CONFIG  := signoff/becnotch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: typ corners mc check test signoff
+CORNER  ?= tt
+AMP     ?= -6
+DELTA   ?= 0.005
+
+.PHONY: typ corners mc model sndr check test signoff
 
 typ:
 	signoff sim $(CONFIG) modulator --corner tt
@@ -18,6 +22,14 @@ corners:
 mc:
 	signoff sim $(CONFIG) psrr offset --corner tt --out build/mc
 	signoff sim crossings/crossings.toml trim_top --corner tt --out build/mc_trim
+
+# block runs at one corner, then the fitted model parameters; both need the
+# extracted first integrator of `make layout`
+model:
+	signoff sim model/fit.toml model --corner $(CORNER) --out build/model
+
+sndr:
+	AMP=$(AMP) DELTA=$(DELTA) signoff sim model/fit.toml sndr_at --corner $(CORNER) --out build/sndr
 
 test:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -18,12 +18,12 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - Two-pair preamplifier saturates at 0.1 V while x1 and the resonator output swing 0.4 V
      - high
      - Feed-forward summed by CwA/CwB inside the resonator, one input pair in the comparator
-     - cells/resonator.spice; modulator bench prints x1 and resonator peaks; sndr row pending (model)
+     - cells/resonator.spice; modulator bench prints x1 and resonator peaks; sndr row on the model, whose resonator coefficients are fitted from the transistor resonator at each corner
    * - O2
      - A stuck accumulator or compressed comparator still gives 0% density error at DC
      - high
      - Modulator bench prints peak and rms of x1 and the resonator output
-     - Goals against the model pending (model); phase-swap fault pending
+     - Rows model_swing_x1 and model_swing_resonator hold the model's DC swings to the bounds of the transistor swing rows at every corner; planted fault c2b_phases_swapped (C2b bottom-plate switches on the wrong phases) fails the sndr row
    * - O3
      - Input pair tail keeps 0.15 V at ss_cold with vcm_sum at 0.30 V
      - medium
@@ -73,12 +73,12 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - Calibration residual misses 1.5 mV
      - high
      - Rounding cell and switched-capacitor trim reference
-     - offset_after_calibration pending (model)
+     - offset_after_calibration pending (cal_ctrl); the model and its trim DAC are in place
    * - B3
      - SNDR margin about 1 dB at the worst signal phase
      - medium
      - ota1 sinks of 157 um^2 with gm_n/gm_p of 0.31, PMOS pair of 50 um^2, unused trim current dumped
-     - sndr row pending (model)
+     - sndr row on the model at every corner, with the worst of 12 signal phases printed
    * - B4
      - CI time of the modulator transient
      - medium
@@ -133,12 +133,12 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - The settle and agreement benches start from the rail operating point
      - medium
      - Both benches run 16 cycles of rst first; the model starts from the transistor x1 at release
-     - settling row; model_agreement pending (model)
+     - settling row; model_agreement row, which starts the model from the transistor x1 two phases after release, past the kick of the reset switches (design notes, 1.13)
    * - V4
      - Nothing raises rst after a long overload, and the loop stays stuck unless the OTAs clip
      - medium
      - cal_ctrl raises rst for 16 cycles after 32 equal decisions; the model holds the fitted OTA output limits
-     - pending (cal_ctrl and model)
+     - The model holds x1 and resonator output limits fitted from overload records at each corner; cal_ctrl and its overload case pending
    * - Trim DAC on transistors
      - A reversed or dead trim DAC meets every row, because no bench runs the transistor DAC into the first summing nodes with the cal short on
      - high
@@ -148,7 +148,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - The model is silent in transient, so the SNDR row can pass with excess circuit noise, and a single signal phase hides up to 1 dB
      - high
      - White, flicker and kT/C terms from .noise injected into the model as estimates, worst of 12 signal phases reported
-     - pending (sndr bench on the model)
+     - sndr bench: ota1 white and flicker noise from .noise at the gates with the loop closed, kT/C of the extracted C1 unit, injected as a seeded sequence; worst of 12 signal phases printed
    * - Half-cell sign
      - A half cell built as one more weight below the LSB truncates the search instead of rounding
      - medium

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from becnotch.loop import ntf_denominator, simulate, sqnr_db
+from becnotch.loop import ntf_denominator, simulate, simulate_conventional, sqnr_db
 
 
 def test_denominator_matches_placed_ntf():
@@ -30,6 +30,16 @@ def test_sqnr_at_minus_6_dbfs():
     u = 0.5 * np.sin(2 * np.pi * 7 * samples / n)
     y, _, _ = simulate(u)
     assert sqnr_db(y, 7, n // 256) > 70
+
+
+def test_conventional_loop_folds_mismatch_into_band():
+    n = 65536
+    samples = np.arange(n)
+    u = 0.5 * np.sin(2 * np.pi * 27 * samples / n)
+    ideal = sqnr_db(simulate_conventional(u), 27, 256)
+    mismatched = sqnr_db(simulate_conventional(u, mismatch=0.005), 27, 256)
+    assert ideal == pytest.approx(84, abs=2)
+    assert mismatched == pytest.approx(57, abs=2)
 
 
 def test_sqnr_rejects_garbled_record():

@@ -35,3 +35,23 @@ def sqnr_db(y, bin_index, band_bins):
     tone = spectrum[bin_index - 3:bin_index + 4].sum()
     noise = spectrum[1:band_bins + 1].sum() - tone
     return 10 * np.log10(tone / noise)
+
+
+def simulate_conventional(u, mismatch=0.0):
+    """Double-sampled second-order loop without the fs/2 zero, for comparison.
+
+    Two delaying integrators of gain 0.5 and a 1-bit quantiser on x2. C1a and
+    C1b take both the input and the reference, so mismatch scales u - y of
+    every other sample, and the quantisation noise near fs/2 folds into the
+    band.
+    """
+    n = len(u)
+    x1 = np.zeros(n)
+    x2 = np.zeros(n)
+    y = np.zeros(n)
+    for k in range(2, n):
+        gain = 0.5 * (1 + mismatch if k % 2 else 1 - mismatch)
+        x1[k] = x1[k - 1] + gain * (u[k - 1] - y[k - 1])
+        x2[k] = x2[k - 1] + 0.5 * (x1[k - 1] - y[k - 1])
+        y[k] = 1.0 if x2[k] >= 0 else -1.0
+    return y

@@ -1,0 +1,55 @@
+* ------------------------------------------------------------------------------
+* integrator.sp -- first integrator driven by a recorded input and bitstream
+* ------------------------------------------------------------------------------
+* Body of a command-bench deck. becnotch.modelbench puts the corner header, the
+* cells and the stimulus (vrst, vq, vsip, vsin, @TSTOP@) in front of it.
+
+* ---------------------------------------------------------------- supplies and references
+vdda   vdda  0 {vdd}
+vddd   vddd  0 {vddd}
+vssa   vssa  0 0
+vssd   vssd  0 0
+vrp    vrp   0 1.2
+vrn    vrn   0 0.6
+rrp    vrp   vrefp 50
+rrn    vrn   vrefn 50
+
+* ---------------------------------------------------------------- phases and decision
+.param tper = 390.625n
+vph1   phi1  0 pulse(0 {vddd} 2n        1n 1n 188.3n {tper})
+vph2   phi2  0 pulse(0 {vddd} 197.3125n 1n 1n 188.3n {tper})
+bqb    qb    0 v = {vddd} - v(q)
+vcal   cal   0 0
+
+* input through 1 kohm, as from the bridge buffer
+rip    sip   inp 1k
+rin    sin   inn 1k
+
+* ---------------------------------------------------------------- circuit
+xbias  vdda vssa vbp vcasp vcasn vbn vcm_sum bias
+xph    vddd vssd phi1 phi2 q qb p1e p1eb p1d p1db p2e p2eb p2d p2db
++      latch d1p d1pb d1n d2p d2pb d2n phases
+xdut   vdda vssa vddd vssd inp inn vrefp vrefn vcm vcm_sum vbn
++      s1p s1n s1p s1n x1p x1n cmfb1 cal rst
++      p1e p1eb p1d p1db p2e p2eb p2d p2db d1p d1pb d1n d2p d2pb d2n
++      vbp vcasp vcasn vbn integrator1
+
+* resonator load while its Cw and C2 are attached
+xlwp   x1p   lwp  sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xlwn   x1n   lwn  sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xl2p   x1p   l2p  sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
+xl2n   x1n   l2n  sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
+vlwp   lwp   0 0.15
+vlwn   lwn   0 0.15
+vl2p   l2p   0 0.9
+vl2n   l2n   0 0.9
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save x1p x1n q
+tran 0.5n @TSTOP@ 0 5n
+wrdata integrator.txt v(x1p) v(x1n) v(q)
+.endc
+.end

@@ -1,0 +1,114 @@
+# ------------------------------------------------------------------------------
+# blocks.py -- block simulations behind the model, at the sign-off corner
+# ------------------------------------------------------------------------------
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+DECKS = ROOT / "benches" / "model"
+
+PERIOD = 390.625e-9
+PHASE_START = (2e-9, 197.3125e-9)
+RESET_CYCLES = 16
+FIRST_CYCLE = RESET_CYCLES + 1
+SAMPLE_AT = 187e-9
+EDGE = 1e-9
+
+ERROR_WORDS = ("error", "fatal", "timestep too small", "singular matrix", "aborted")
+
+
+# ---------------------------------------------------------------- corner
+class Corner:
+    """Header, netlist and supplies that the sign-off command was given."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not environ.get(name)]
+        if missing:
+            raise RuntimeError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.vddd = float(environ.get("SIGNOFF_VDDD", self.vdd))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise RuntimeError(f"{path} missing")
+
+
+# ---------------------------------------------------------------- phase timing
+def phase_start(n):
+    """Start of phase n, counted from phi1 of the first cycle after reset."""
+    n = np.asarray(n)
+    return (FIRST_CYCLE + n // 2) * PERIOD + np.where(n % 2 == 0, PHASE_START[0], PHASE_START[1])
+
+
+def parity(n):
+    return np.where(np.asarray(n) % 2 == 0, 1, 2)
+
+
+def pwl(name, node, first, values, level=lambda v: v):
+    """Source that holds values[i] through phase first + i, stepping in the gaps."""
+    points = [(0.0, level(values[0]))]
+    for index, value in enumerate(values):
+        t_edge = float(phase_start(first + index)) - 3e-9
+        if t_edge <= points[-1][0]:
+            points[-1] = (points[-1][0], level(value))
+            continue
+        points.append((t_edge, points[-1][1]))
+        points.append((t_edge + EDGE, level(value)))
+    body = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
+
+
+def reset_source(vddd):
+    t_on = PERIOD
+    t_off = FIRST_CYCLE * PERIOD
+    return (f"vrst rst 0 pwl(0 0 {t_on:.6e} 0 {t_on + EDGE:.6e} {vddd} "
+            f"{t_off:.6e} {vddd} {t_off + EDGE:.6e} 0)")
+
+
+# ---------------------------------------------------------------- running ngspice
+def run_deck(corner, body_name, stimulus, tstop, workdir, includes=()):
+    """Assemble header, cells, stimulus and deck body, run ngspice, return the folder."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    body = (DECKS / body_name).read_text().replace("@TSTOP@", f"{tstop:.6e}")
+    lines = [f"* {body_name} at {corner.name}",
+             f".include {corner.header}",
+             f".include {corner.netlist}"]
+    lines += [f".include {ROOT / path}" for path in includes]
+    lines += list(stimulus)
+    lines.append(body)
+    deck = workdir / body_name
+    deck.write_text("\n".join(lines) + "\n")
+    log = workdir / (deck.stem + ".log")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace").lower()
+    bad = [word for word in ERROR_WORDS if word in text]
+    if result.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck} ({result.returncode}, {bad}); see {log}")
+    return workdir
+
+
+def read_wrdata(path, min_rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path} missing")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < min_rows or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"{path} garbled")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def sample(wave, name, times):
+    return np.interp(times, wave["time"], wave[name])

@@ -1,0 +1,460 @@
+# ------------------------------------------------------------------------------
+# modelbench.py -- sndr, fold and agreement command benches
+# ------------------------------------------------------------------------------
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from becnotch import blocks, fit, model, spectrum
+from becnotch.loop import simulate_conventional
+
+FS = 5.12e6
+VREF = 0.6
+RECORD = 65536
+TONE_BIN = 27
+BAND_BINS = 256
+PHASES = 12
+NOISE_SEED = 20261223
+
+INTEGRATOR_SAMPLES = 128
+OVERLOAD_SAMPLES = 8
+RESONATOR_SAMPLES = 80
+RESONATOR_OVERLOAD = 16
+AGREEMENT_SAMPLES = 200
+DC_SAMPLES = 200
+LIMIT_TOLERANCE = 0.05
+LOOP_FIT_FROM = 100.0
+RESET_PHASES = 32
+END_OF_FIRST_PHASE = 190.3e-9
+HALF_PERIOD = 195.3125e-9
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+# ---------------------------------------------------------------- records
+def ideal_record(u, c1=1 / 3, c2=0.52, w=0.80):
+    """Ideal loop in volts: the decision in force in each phase and x1 after it."""
+    n = len(u)
+    d = np.zeros(n)
+    x1 = np.zeros(n)
+    x2 = [0.0, 0.0]
+    state = 0.0
+    decision = 1.0
+    previous = 0.0
+    for k in range(n):
+        d[k] = decision
+        state += c1 * (previous - VREF * decision)
+        x1[k] = state
+        x2[k % 2] += c2 * (x1[k - 1] if k else 0.0)
+        decision = 1.0 if x2[k % 2] + w * state >= 0 else -1.0
+        previous = u[k]
+    return d, x1
+
+
+def fit_record():
+    """Input and decisions for the integrator fit: a -2.5 dBFS sine, 50 samples a period."""
+    k = np.arange(INTEGRATOR_SAMPLES)
+    u = 0.45 * np.sin(2 * np.pi * k / 50 + 0.3)
+    d, x1 = ideal_record(u)
+    return u, d, x1
+
+
+# ---------------------------------------------------------------- integrator
+def integrator_run(corner, folder, u, d, extra_u=(), extra_d=()):
+    """Transistor integrator driven by u (sampled in each phase) and d (in force in it).
+
+    Phases -2 and -1 fall in the reset. Returns x1 after each phase.
+    """
+    uu = np.r_[0.0, 0.0, u, extra_u]
+    dd = np.r_[1.0, -1.0, d, extra_d]
+    high = corner.vddd
+    stimulus = [blocks.reset_source(high),
+                blocks.pwl("vsip", "sip", -2, 0.9 + uu / 2),
+                blocks.pwl("vsin", "sin", -2, 0.9 - uu / 2),
+                blocks.pwl("vq", "q", -2, dd, level=lambda v: high if v > 0 else 0.0)]
+    count = len(uu) - 2
+    blocks.run_deck(corner, "integrator.sp", stimulus, float(blocks.phase_start(count)), folder)
+    wave = blocks.read_wrdata(Path(folder) / "integrator.txt")
+
+    n = np.arange(count)
+    t_end = blocks.phase_start(n) + blocks.SAMPLE_AT
+    x1 = blocks.sample(wave, "v(x1p)", t_end) - blocks.sample(wave, "v(x1n)", t_end)
+
+    # the decision source must have reached the phases cell as planned
+    q = blocks.sample(wave, "v(q)", blocks.phase_start(n) + 90e-9) > high / 2
+    if not np.array_equal(q, dd[2:] > 0):
+        raise RuntimeError("decision source does not follow the record")
+    return x1, wave
+
+
+def fit_integrator(corner, folder):
+    u, d, ideal = fit_record()
+    extra_u = np.full(OVERLOAD_SAMPLES, VREF)
+    extra_d = np.full(OVERLOAD_SAMPLES, -1.0)
+    x1, wave = integrator_run(corner, folder, u, d, extra_u, extra_d)
+
+    # The reset switches kick x1 by about 1.5 mV as they open, in the gap
+    # before phase 0, and it is still settling when phase 0 begins. The fit
+    # starts from x1 after phase 0.
+    count = INTEGRATOR_SAMPLES
+    result = fit.fit_integrator(x1[:count], u, d, blocks.parity(np.arange(count)), vref=VREF)
+
+    # full-scale input against the DAC drives x1 into the output limit
+    over = x1[count:]
+    t0 = float(blocks.phase_start(count))
+    t1 = float(blocks.phase_start(count + 3))
+    window = (wave["time"] >= t0) & (wave["time"] <= t1)
+    x1_wave = wave["v(x1p)"][window] - wave["v(x1n)"][window]
+    result["x1_limit"] = fit.fit_limit(over, tolerance=LIMIT_TOLERANCE)
+    result["slew"] = fit.fit_slew(wave["time"][window], x1_wave)
+    result["x1_peak_fit"] = float(np.max(np.abs(x1[:count])))
+    result["x1_ideal_peak"] = float(np.max(np.abs(ideal)))
+    return result
+
+
+# ---------------------------------------------------------------- resonator
+def fit_resonator(corner, folder):
+    u, d, x1 = fit_record()
+    x1 = x1[:RESONATOR_SAMPLES]
+    drive = np.r_[0.0, 0.0, x1, np.full(RESONATOR_OVERLOAD, VREF)]
+    stimulus = [blocks.reset_source(corner.vddd),
+                blocks.pwl("vx1p", "x1sp", -2, 0.9 + drive / 2),
+                blocks.pwl("vx1n", "x1sn", -2, 0.9 - drive / 2)]
+    count = len(drive) - 2
+    blocks.run_deck(corner, "resonator.sp", stimulus, float(blocks.phase_start(count)), folder,
+                    includes=("cells/resonator.spice",))
+    wave = blocks.read_wrdata(Path(folder) / "resonator.txt")
+
+    n = np.arange(count)
+    t_end = blocks.phase_start(n) + blocks.SAMPLE_AT
+    r = blocks.sample(wave, "v(x2p)", t_end) - blocks.sample(wave, "v(x2n)", t_end)
+    x1_seen = blocks.sample(wave, "v(x1p)", t_end) - blocks.sample(wave, "v(x1n)", t_end)
+    main = slice(0, RESONATOR_SAMPLES)
+    result = fit.fit_resonator(r[main], x1_seen[main], blocks.parity(n[main]))
+    result["r_limit"] = fit.fit_limit(r[RESONATOR_SAMPLES:], tolerance=LIMIT_TOLERANCE)
+    result["r_peak_fit"] = float(np.max(np.abs(r[main])))
+    return result
+
+
+# ---------------------------------------------------------------- comparator
+COMPARATOR_SPAN = 3e-3
+COMPARATOR_START = -30
+COMPARATOR_RAMP = 60
+
+
+def fit_comparator(corner, folder):
+    first = COMPARATOR_START
+    t_up = float(blocks.phase_start(first))
+    t_top = float(blocks.phase_start(first + COMPARATOR_RAMP))
+    t_down = float(blocks.phase_start(first + 2 * COMPARATOR_RAMP))
+    span = COMPARATOR_SPAN
+    stimulus = [f"vramp ramp 0 pwl(0 {-span} {t_up:.6e} {-span} {t_top:.6e} {span} "
+                f"{t_down:.6e} {-span})"]
+    blocks.run_deck(corner, "comparator.sp", stimulus, t_down + 100e-9, folder)
+    wave = blocks.read_wrdata(Path(folder) / "comparator.txt")
+
+    n = np.arange(first + 1, first + 2 * COMPARATOR_RAMP - 1)
+    t_decide = blocks.phase_start(n) + 189e-9
+    v = blocks.sample(wave, "v(x2p)", t_decide) - blocks.sample(wave, "v(x2n)", t_decide)
+    bits = blocks.sample(wave, "v(q)", blocks.phase_start(n + 1) + 90e-9) > corner.vddd / 2
+    up = n < first + COMPARATOR_RAMP
+    return fit.fit_comparator(v[up], bits[up].astype(int), v[~up], bits[~up].astype(int))
+
+
+# ---------------------------------------------------------------- ota1 and C1
+CAP_LINE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.I)
+C1_PLATES = {("tap", "bap"), ("tan", "ban"), ("tbp", "bbp"), ("tbn", "bbn")}
+
+
+def c1_geometry(netlist):
+    """W and L of the smallest C1 half in the extracted netlist."""
+    found = {}
+    for line in Path(netlist).read_text().splitlines():
+        match = CAP_LINE.match(line.strip())
+        if not match:
+            continue
+        plates = (match.group(1).lower(), match.group(2).lower())
+        if plates not in C1_PLATES:
+            continue
+        values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", match.group(3)))
+        area = float(values["w"]) * float(values["l"]) * float(values.get("m", 1))
+        found.setdefault(plates, []).append((area, float(values["w"]), float(values["l"])))
+    if set(found) != C1_PLATES or any(len(units) != 1 for units in found.values()):
+        raise RuntimeError(f"C1 halves not found as single units in {netlist}: {sorted(found)}")
+    area, width, length = min(units[0] for units in found.values())
+    return width, length
+
+
+def fit_ota1(corner, folder):
+    width, length = c1_geometry(corner.netlist)
+    stimulus = [f"xc1m c1m 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}",
+                "vc1m c1m 0 dc 0 ac 1"]
+    blocks.run_deck(corner, "ota1.sp", stimulus, 0.0, folder)
+    loop = blocks.read_wrdata(Path(folder) / "ota1_loop.txt")
+    # Below about 10 Hz the 100 Gohm DC loops of the bench take over the loop
+    # gain (57 dB read at 1 Hz at ss_hot against 69.7 dB at 100 Hz).
+    keep = loop["frequency"] >= LOOP_FIT_FROM
+    gain = loop["tvr"][keep] + 1j * loop["tvi"][keep]
+    result = fit.fit_loop_gain(loop["frequency"][keep], gain)
+
+    noise = blocks.read_wrdata(Path(folder) / "ota1_noise.txt")
+    f = noise["frequency"]
+    psd = noise["onoise_spectrum"] ** 2
+    terms = fit.fit_noise(f, psd)
+    total = fit.noise_power(f, psd)
+    flicker_total = terms["flicker_k"] * np.log(f[-1] / f[0])
+    result["noise_white_var"] = max(total - flicker_total, 0.0)
+    result["noise_flicker_k"] = terms["flicker_k"]
+    result["noise_white_psd"] = terms["white"]
+
+    cap = blocks.read_wrdata(Path(folder) / "c1.txt", min_rows=1)
+    result["c1_farad"] = float(np.abs(cap["ic1i"][0]) / (2 * np.pi * 1e6))
+    return result
+
+
+# ---------------------------------------------------------------- all blocks
+def fit_blocks(corner, folder, parts=("integrator", "resonator", "comparator", "ota1")):
+    steps = {"integrator": fit_integrator, "resonator": fit_resonator,
+             "comparator": fit_comparator, "ota1": fit_ota1}
+    fitted = {}
+    for part in parts:
+        start = time.time()
+        fitted[part] = steps[part](corner, Path(folder) / part)
+        log(f"{part} fitted in {time.time() - start:.0f} s: "
+            + ", ".join(f"{key} {value:.6g}" for key, value in fitted[part].items()))
+    return fitted
+
+
+def model_params(fitted):
+    integrator = fitted["integrator"]
+    params = {key: integrator[key] for key in
+              ("in_gain1", "in_gain2", "dac_gain1", "dac_gain2", "x1_offset1", "x1_offset2",
+               "x1_pole", "x1_limit", "slew")}
+    params["vref"] = VREF
+    if "ota1" in fitted:
+        # the measured loop gain already holds the feedback factor
+        params["gbw_hz"] = fitted["ota1"]["gbw_hz"]
+        params["beta"] = 1.0
+    if "resonator" in fitted:
+        params.update({key: value for key, value in fitted["resonator"].items()
+                       if key.startswith(("res_", "r_limit"))})
+    if "comparator" in fitted:
+        params.update(fitted["comparator"])
+    return params
+
+
+def with_mismatch(params, delta):
+    """C1a and C1b apart by +-delta about their fitted mean, input and DAC alike."""
+    changed = dict(params)
+    for path in ("in_gain", "dac_gain"):
+        mean = 0.5 * (params[path + "1"] + params[path + "2"])
+        changed[path + "1"] = mean * (1 + delta)
+        changed[path + "2"] = mean * (1 - delta)
+    return changed
+
+
+def noise_file(fitted, corner, folder, seed=NOISE_SEED, samples=RECORD):
+    """Input-referred circuit noise of each sample, an estimate from .noise and kT/C."""
+    ota = fitted["ota1"]
+    ktc = fit.ktc_variance(ota["c1_farad"], corner.temp)
+    white = ota["noise_white_var"] + ktc
+    sequence = fit.noise_sequence(samples, FS, white, ota["noise_flicker_k"], seed)
+    path = Path(folder) / "noise.txt"
+    np.savetxt(path, sequence, fmt="%.9e")
+
+    band = 20e3
+    inband = {"ktc": ktc / (FS / 2) * band,
+              "ota1_white": ota["noise_white_var"] / (FS / 2) * band,
+              "ota1_flicker": ota["noise_flicker_k"] * np.log(band / (FS / RECORD))}
+    return path, inband
+
+
+# ---------------------------------------------------------------- model runs
+def model_sndr(images, params, folder, name, amp, phase_deg, noise=None):
+    run = dict(params)
+    run.update(samples=RECORD, amp=amp, freq=TONE_BIN * FS / RECORD, phase_deg=phase_deg)
+    if noise is not None:
+        run["noise_file"] = noise
+    _, bits, x1, r = model.run(images.tb_model, run, Path(folder) / f"{name}.txt")
+    return spectrum.sndr_db(bits, TONE_BIN, BAND_BINS), np.max(np.abs(x1)), np.max(np.abs(r))
+
+
+def amplitude(dbfs):
+    return VREF * 10 ** (dbfs / 20)
+
+
+def conventional_sndr(dbfs, delta):
+    """The conventional double-sampled second-order loop, behavioural, for comparison."""
+    k = np.arange(RECORD + 2)
+    u = 10 ** (dbfs / 20) * np.sin(2 * np.pi * TONE_BIN * k / RECORD)
+    return spectrum.sndr_db(simulate_conventional(u, mismatch=delta)[2:], TONE_BIN, BAND_BINS)
+
+
+# ---------------------------------------------------------------- benches
+def bench_sndr(corner, folder, dbfs, delta):
+    fitted = fit_blocks(corner, folder)
+    images = model.compile(Path(folder) / "model")
+    params = with_mismatch(model_params(fitted), delta)
+    noise, inband = noise_file(fitted, corner, folder)
+
+    signal = amplitude(dbfs) ** 2 / 2
+    for term, power in inband.items():
+        say(f"noise_{term}_v2", power)
+        say(f"noise_{term}_alone_db", 10 * np.log10(signal / power))
+
+    results = []
+    for index in range(PHASES):
+        phase = 360.0 * index / PHASES
+        sndr, x1_peak, r_peak = model_sndr(images, params, folder, f"phase{index}",
+                                           amplitude(dbfs), phase, noise)
+        log(f"phase {phase:.0f} deg: sndr {sndr:.2f} dB, x1 peak {x1_peak:.3f} V, r peak {r_peak:.3f} V")
+        results.append((sndr, phase, x1_peak, r_peak))
+    quiet, _, _ = model_sndr(images, params, folder, "quiet", amplitude(dbfs), 0.0)
+    worst = min(results)
+
+    say("sndr_db", results[0][0])
+    say("sndr_worst_db", worst[0])
+    say("sndr_worst_phase_deg", worst[1])
+    say("sqnr_db", quiet)
+    say("model_x1_peak_v", max(row[2] for row in results))
+    say("model_r_peak_v", max(row[3] for row in results))
+
+    # the DC segments of the transistor modulator bench, 100 master cycles each
+    x1_peak = r_peak = 0.0
+    for name, level in (("zero", 0.0), ("half", VREF / 2)):
+        run = model_params(fitted)
+        run.update(samples=DC_SAMPLES, amp=0.0, dc=level)
+        _, _, x1, r = model.run(images.tb_model, run, Path(folder) / f"dc_{name}.txt")
+        x1_peak = max(x1_peak, np.max(np.abs(x1)))
+        r_peak = max(r_peak, np.max(np.abs(r)))
+    say("model_x1_dc_peak_v", x1_peak)
+    say("model_r_dc_peak_v", r_peak)
+    report(fitted)
+
+
+def bench_fold(corner, folder, dbfs, delta):
+    fitted = fit_blocks(corner, folder)
+    images = model.compile(Path(folder) / "model")
+    params = model_params(fitted)
+    noise, _ = noise_file(fitted, corner, folder)
+    level = amplitude(dbfs)
+
+    matched, _, _ = model_sndr(images, with_mismatch(params, 0.0), folder, "matched", level, 0.0, noise)
+    apart, _, _ = model_sndr(images, with_mismatch(params, delta), folder, "apart", level, 0.0, noise)
+    say("sndr_matched_db", matched)
+    say("sndr_mismatched_db", apart)
+    say("sndr_drop_db", matched - apart)
+
+    plain = conventional_sndr(dbfs, 0.0)
+    folded = conventional_sndr(dbfs, delta)
+    say("conventional_matched_db", plain)
+    say("conventional_mismatched_db", folded)
+    say("conventional_drop_db", plain - folded)
+    report(fitted)
+
+
+def bench_agreement(corner, folder, dbfs):
+    fitted = fit_blocks(corner, folder, parts=("integrator", "ota1"))
+    images = model.compile(Path(folder) / "model")
+    params = model_params(fitted)
+
+    # a bitstream of the model loop with the fitted integrator, one sine period
+    # over the 100 master cycles
+    count = AGREEMENT_SAMPLES + 2
+    record = dict(params)
+    record.update(samples=count, amp=amplitude(dbfs), freq=FS / AGREEMENT_SAMPLES,
+                  phase_deg=0.0, reset_samples=RESET_PHASES)
+    _, bits, _, _ = model.run(images.tb_model, record, Path(folder) / "record.txt")
+
+    # the input of each sample as tb_model computed it, at the end of its phase
+    t_end = END_OF_FIRST_PHASE + (np.arange(count) + RESET_PHASES) * HALF_PERIOD
+    u = amplitude(dbfs) * np.sin(2 * np.pi * record["freq"] * t_end)
+    d = np.r_[-1.0, 2.0 * bits[:-1] - 1]
+    x1_transistor, _ = integrator_run(corner, Path(folder) / "transistor", u, d)
+
+    # Both start from the transistor x1 after phase 1, past the kick of the
+    # reset switches, and the model then runs phases 2 to 201.
+    start = 2
+    held = u[start - 1:-1]
+    lines = "\n".join(f"{value:.9e} {int(decision > 0)}" for value, decision in zip(held, d[start:]))
+    bits_file = Path(folder) / "bits.txt"
+    bits_file.write_text(lines + "\n")
+    agreement = dict(params)
+    agreement.update(bits_file=bits_file, x1_start=x1_transistor[start - 1])
+    _, x1_model = model.run(images.tb_agreement, agreement, Path(folder) / "agreement.txt")
+    x1_transistor = x1_transistor[start:]
+    if len(x1_model) != AGREEMENT_SAMPLES or len(x1_transistor) != AGREEMENT_SAMPLES:
+        raise RuntimeError(f"model wrote {len(x1_model)} samples, expected {AGREEMENT_SAMPLES}")
+
+    error = x1_model - x1_transistor
+    say("rms_pct", 100 * np.sqrt(np.mean(error ** 2)) / VREF)
+    say("max_pct", 100 * np.max(np.abs(error)) / VREF)
+    say("x1_transistor_peak_v", np.max(np.abs(x1_transistor)))
+    say("x1_model_peak_v", np.max(np.abs(x1_model)))
+    report(fitted)
+
+
+def bench_fit(corner, folder):
+    fitted = fit_blocks(corner, folder)
+    for key, value in sorted(model_params(fitted).items()):
+        say(key, value)
+    report(fitted)
+
+
+def report(fitted):
+    integrator = fitted["integrator"]
+    say("c1a_ratio", integrator["in_gain2"])
+    say("c1b_ratio", integrator["in_gain1"])
+    say("c1_mismatch_pct", 100 * (integrator["in_gain2"] / integrator["in_gain1"] - 1))
+    say("integrator_fit_rms_mv", 1e3 * integrator["rms_residual"])
+    say("x1_limit_v", integrator["x1_limit"])
+    say("ota1_slew_v_per_us", integrator["slew"] * 1e-6)
+    if "ota1" in fitted:
+        say("ota1_loop_fc_mhz", fitted["ota1"]["gbw_hz"] * 1e-6)
+        say("ota1_loop_gain_db", fitted["ota1"]["dc_gain_db"])
+        say("c1_extracted_pf", fitted["ota1"]["c1_farad"] * 1e12)
+    if "resonator" in fitted:
+        resonator = fitted["resonator"]
+        for key in ("res_x0_1", "res_x0_2", "res_x1_1", "res_x1_2", "res_hold1", "res_hold2"):
+            say(key.replace("res_", "resonator_"), resonator[key])
+        say("resonator_fit_rms_mv", 1e3 * resonator["rms_residual"])
+        say("r_limit_v", resonator["r_limit"])
+    if "comparator" in fitted:
+        say("comparator_offset_mv", 1e3 * fitted["comparator"]["cmp_offset"])
+        say("comparator_hysteresis_mv", 1e3 * fitted["comparator"]["cmp_hyst"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model benches of becnotch")
+    parser.add_argument("bench", choices=("fit", "sndr", "fold", "agreement"))
+    parser.add_argument("--dbfs", type=float, default=-6.0)
+    parser.add_argument("--delta", type=float, default=0.005)
+    args = parser.parse_args(argv)
+
+    corner = blocks.Corner()
+    folder = corner.folder
+    start = time.time()
+    if args.bench == "fit":
+        bench_fit(corner, folder)
+    elif args.bench == "sndr":
+        bench_sndr(corner, folder, args.dbfs, args.delta)
+    elif args.bench == "fold":
+        bench_fold(corner, folder, args.dbfs, args.delta)
+    else:
+        bench_agreement(corner, folder, args.dbfs)
+    log(f"{args.bench} took {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+# ------------------------------------------------------------------------------
+# test_modelbench.py -- records, timing and readers of the model benches
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from becnotch import blocks, modelbench
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ---------------------------------------------------------------- phase timing
+def test_phase_start_after_reset():
+    assert blocks.phase_start(0) == pytest.approx(17 * 390.625e-9 + 2e-9)
+    assert blocks.phase_start(1) == pytest.approx(17 * 390.625e-9 + 197.3125e-9)
+    assert blocks.phase_start(2) - blocks.phase_start(0) == pytest.approx(390.625e-9)
+    assert list(blocks.parity([0, 1, 2, 3])) == [1, 2, 1, 2]
+
+
+def test_pwl_holds_each_value_through_its_phase():
+    line = blocks.pwl("vx", "x", 0, [0.1, -0.2, 0.3])
+    numbers = np.array([float(word) for word in line.split("(")[1].rstrip(")").split()])
+    times, values = numbers[0::2], numbers[1::2]
+    middle = blocks.phase_start(np.arange(3)) + 90e-9
+    assert np.interp(middle, times, values) == pytest.approx([0.1, -0.2, 0.3])
+    assert np.all(np.diff(times) > 0)
+
+
+def test_read_wrdata_rejects_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(x)\n 0 1\n 1e-9 nan\n")
+    with pytest.raises(RuntimeError):
+        blocks.read_wrdata(path)
+    with pytest.raises(RuntimeError):
+        blocks.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_corner_needs_signoff_environment():
+    with pytest.raises(RuntimeError):
+        blocks.Corner({})
+
+
+# ---------------------------------------------------------------- records
+def test_ideal_record_first_steps():
+    u = np.full(6, 0.3)
+    d, x1 = modelbench.ideal_record(u)
+    # the first phase holds no input yet and the DAC takes +1
+    assert x1[0] == pytest.approx(-0.2)
+    assert x1[1] == pytest.approx(x1[0] + (0.3 - 0.6 * d[1]) / 3)
+    assert set(d) <= {-1.0, 1.0}
+
+
+def test_ideal_record_tracks_dc():
+    u = np.full(4000, 0.15)
+    d, x1 = modelbench.ideal_record(u)
+    assert np.mean(d[100:]) == pytest.approx(0.25, abs=0.01)
+    assert np.max(np.abs(x1)) < 0.6
+
+
+def test_mismatch_splits_about_the_mean_in_both_orders():
+    params = {"in_gain1": 0.30, "in_gain2": 0.34, "dac_gain1": 0.33, "dac_gain2": 0.33}
+    apart = modelbench.with_mismatch(params, 0.005)
+    assert apart["in_gain1"] == pytest.approx(0.32 * 1.005)
+    assert apart["in_gain2"] == pytest.approx(0.32 * 0.995)
+    assert apart["dac_gain1"] == pytest.approx(0.33 * 1.005)
+    swapped = modelbench.with_mismatch({**params, "in_gain1": 0.34, "in_gain2": 0.30}, 0.005)
+    assert swapped["in_gain1"] == pytest.approx(apart["in_gain1"])
+    matched = modelbench.with_mismatch(params, 0.0)
+    assert matched["in_gain1"] == matched["in_gain2"] == pytest.approx(0.32)
+
+
+def test_amplitude_of_minus_6_dbfs():
+    assert modelbench.amplitude(-6.0) == pytest.approx(0.3007, abs=1e-4)
+    assert modelbench.amplitude(0.0) == pytest.approx(0.6)
+
+
+# ---------------------------------------------------------------- extracted C1
+def test_c1_geometry_takes_the_smallest_half():
+    assert modelbench.c1_geometry(CASES / "c1_extracted.spice") == (22.21, 20.0)
+
+
+def test_c1_geometry_needs_all_four_halves(tmp_path):
+    text = (CASES / "c1_extracted.spice").read_text().replace("X150 tbp bbp", "X150 tbp xx")
+    path = tmp_path / "short.spice"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        modelbench.c1_geometry(path)
