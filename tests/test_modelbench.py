@@ -87,3 +87,13 @@ def test_c1_geometry_needs_all_four_halves(tmp_path):
     path.write_text(text)
     with pytest.raises(RuntimeError):
         modelbench.c1_geometry(path)
+
+
+def test_output_limit_plateau_and_fallback():
+    limit, plateau = modelbench.output_limit([0.4, 0.9, 1.4, 1.60, 1.61, 1.62])
+    assert plateau == 1 and limit == pytest.approx(1.61, abs=0.01)
+    # alternating accumulators that have not yet settled on the limit
+    limit, plateau = modelbench.output_limit([0.27, 0.58, 0.89, -0.24, 1.19, -0.54, 1.48, 1.72, 1.86, 1.87])
+    assert plateau == 0 and limit == pytest.approx(1.87)
+    with pytest.raises(ValueError):
+        modelbench.output_limit([0.0, 0.0, 0.0])

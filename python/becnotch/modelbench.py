@@ -23,7 +23,7 @@ NOISE_SEED = 20261223
 INTEGRATOR_SAMPLES = 128
 OVERLOAD_SAMPLES = 8
 RESONATOR_SAMPLES = 80
-RESONATOR_OVERLOAD = 16
+RESONATOR_OVERLOAD = 24
 AGREEMENT_SAMPLES = 200
 DC_SAMPLES = 200
 LIMIT_TOLERANCE = 0.05
@@ -59,6 +59,21 @@ def ideal_record(u, c1=1 / 3, c2=0.52, w=0.80):
         decision = 1.0 if x2[k % 2] + w * state >= 0 else -1.0
         previous = u[k]
     return d, x1
+
+
+def output_limit(record):
+    """Output limit from an overload record, and whether it reached a plateau.
+
+    A resonator whose accumulators do not alternate as planned may not settle
+    on its limit within the record. The model then clips at the largest
+    output seen, which the circuit reached at least, and the bench says so.
+    """
+    try:
+        return fit.fit_limit(record, tolerance=LIMIT_TOLERANCE), 1
+    except ValueError as error:
+        if not str(error).startswith("no plateau"):
+            raise
+        return float(np.max(np.abs(record))), 0
 
 
 def fit_record():
@@ -115,7 +130,7 @@ def fit_integrator(corner, folder):
     t1 = float(blocks.phase_start(count + 3))
     window = (wave["time"] >= t0) & (wave["time"] <= t1)
     x1_wave = wave["v(x1p)"][window] - wave["v(x1n)"][window]
-    result["x1_limit"] = fit.fit_limit(over, tolerance=LIMIT_TOLERANCE)
+    result["x1_limit"], result["x1_limit_plateau"] = output_limit(over)
     result["slew"] = fit.fit_slew(wave["time"][window], x1_wave)
     result["x1_peak_fit"] = float(np.max(np.abs(x1[:count])))
     result["x1_ideal_peak"] = float(np.max(np.abs(ideal)))
@@ -141,7 +156,7 @@ def fit_resonator(corner, folder):
     x1_seen = blocks.sample(wave, "v(x1p)", t_end) - blocks.sample(wave, "v(x1n)", t_end)
     main = slice(0, RESONATOR_SAMPLES)
     result = fit.fit_resonator(r[main], x1_seen[main], blocks.parity(n[main]))
-    result["r_limit"] = fit.fit_limit(r[RESONATOR_SAMPLES:], tolerance=LIMIT_TOLERANCE)
+    result["r_limit"], result["r_limit_plateau"] = output_limit(r[RESONATOR_SAMPLES:])
     result["r_peak_fit"] = float(np.max(np.abs(r[main])))
     return result
 
@@ -247,7 +262,7 @@ def model_params(fitted):
         params["beta"] = 1.0
     if "resonator" in fitted:
         params.update({key: value for key, value in fitted["resonator"].items()
-                       if key.startswith(("res_", "r_limit"))})
+                       if key.startswith("res_") or key == "r_limit"})
     if "comparator" in fitted:
         params.update(fitted["comparator"])
     return params
@@ -418,6 +433,7 @@ def report(fitted):
     say("c1_mismatch_pct", 100 * (integrator["in_gain2"] / integrator["in_gain1"] - 1))
     say("integrator_fit_rms_mv", 1e3 * integrator["rms_residual"])
     say("x1_limit_v", integrator["x1_limit"])
+    say("x1_limit_plateau", integrator["x1_limit_plateau"])
     say("ota1_slew_v_per_us", integrator["slew"] * 1e-6)
     if "ota1" in fitted:
         say("ota1_loop_fc_mhz", fitted["ota1"]["gbw_hz"] * 1e-6)
@@ -429,6 +445,7 @@ def report(fitted):
             say(key.replace("res_", "resonator_"), resonator[key])
         say("resonator_fit_rms_mv", 1e3 * resonator["rms_residual"])
         say("r_limit_v", resonator["r_limit"])
+        say("r_limit_plateau", resonator["r_limit_plateau"])
     if "comparator" in fitted:
         say("comparator_offset_mv", 1e3 * fitted["comparator"]["cmp_offset"])
         say("comparator_hysteresis_mv", 1e3 * fitted["comparator"]["cmp_hyst"])
