@@ -37,7 +37,32 @@ The table below gives each row of the specification and each project row with it
 | trim_sign (judged at tt) | min 0.5 | +1 | +1 | +1 | +1 |
 | trim_lsb (mV) | 0.8 to 1.3 | 0.975 | 0.990 | 0.981 | 0.958 |
 | offset_before_trim (mV, 20 samples at tt) | max 12 | 0.02 to 2.61 (signed -2.61 to +1.70) | | | |
-| sndr, sndr_stretch, mismatch_folding, offset_after_calibration, model_agreement | | model not built | | | |
+| sndr (model, dB, signal phase 0) | min 74 | 75.66 | 75.45 | 75.88 | 75.40 |
+| sndr_stretch (model, dB, stretch) | min 80 | misses | misses | misses | misses |
+| mismatch_folding (model, dB) | max 3 | 0.69 | 1.11 | 0.61 | 1.36 |
+| model_agreement (%FS rms) | max 3 | 0.134 | 0.096 | 0.045 | 0.481 |
+| model_swing_x1 (model, V) | max 0.6 | 0.389 | 0.390 | 0.390 | 0.389 |
+| model_swing_resonator (model, V) | max 0.7 | 0.357 | 0.361 | 0.353 | 0.365 |
+| offset_after_calibration | max 1.5 mV | pending, cal_ctrl not built | | | |
+
+The model rows come from the command benches sndr, fold and agreement, which simulate the blocks at the corner (integrator1 extracted, the others schematic), fit the real-number model in model/ and run it in Icarus. The sndr row takes C1a and C1b 0.5 % above and below their fitted mean and the circuit noise estimate, at one signal phase, and the bench prints the worst of 12 phases beside it. The noise terms are estimates from .noise at the ota1 gates with the loop closed and from kT/C of the extracted C1 unit, because ngspice has no periodic noise analysis. The table below gives them, in-band at -6 dBFS and referred to the input, with the other figures that the model benches print.
+
+| Model figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| SNDR, worst of 12 signal phases (dB, phase in deg) | 75.38 (240) | 74.94 (300) | 74.74 (90) | 74.64 (210) |
+| SQNR without circuit noise, phase 0 (dB) | 76.09 | 78.16 | 76.83 | 75.79 |
+| SNDR with C1a and C1b matched (dB) | 76.34 | 76.56 | 76.49 | 76.76 |
+| conventional second-order loop, SNDR loss at 0.5 % (dB) | 28.2 | 28.2 | 28.2 | 28.2 |
+| kT/C of C1 (V^2 in band) | 1.30e-10 | 1.37e-10 | 0.89e-10 | 1.14e-10 |
+| ota1 white noise (V^2 in band) | 0.60e-10 | 0.67e-10 | 0.44e-10 | 0.49e-10 |
+| ota1 flicker noise (V^2 in band) | 0.47e-10 | 0.51e-10 | 0.39e-10 | 0.39e-10 |
+| extracted C1 unit (pF) | 1.000 | 1.124 | 1.124 | 0.882 |
+| fitted C1a/C1b difference (%) | 0.008 | 0.002 | 0.006 | 0.044 |
+| ota1 loop crossing (MHz) | 79.3 | 64.1 | 62.6 | 99.6 |
+| x1 and resonator output limits (V) | 1.61, 1.64 | 1.40, 1.40 | 1.49, 1.48 | 1.85, 1.89 |
+| integrator and resonator fit residual (uV rms) | 9, 34 | 8, 78 | 11, 40 | 33, 71 |
+
+The conventional loop is behavioural and the same at every corner. The model's DC swings (x1 0.389 V at tt) sit 10 to 15 % below the transistor modulator's (0.440 V), and the difference is not traced. A planted fault (C2b's bottom-plate switches on the wrong phases) takes the sndr row to -7.0 to -7.8 dB at the four corners. The model, its fits and the noise estimate are described in doc/design_notes.rst, section 4.
 
 The trim_top bench gives the signed step of every weight through the top level's wiring with cal_short on, in LSB of its own mean. The half cell lowers the density, as the search needs.
 
@@ -70,16 +95,19 @@ The modulator configuration simulates the extracted netlist with the fingers of 
 
 ## 4. Bench run times
 
-The run times below are wall times of one ngspice thread each, from the CI run of this revision, in which the benches of all four corners run side by side on an 8-core machine with two more simulations of `make mc` running beside them. They are upper bounds for an idle machine, where the modulator took 25 minutes at tt and 30 at ff_cold. The whole CI run took 58 minutes, against an aim of 30, most of it in the modulator bench at ff_cold and the trim fault rerun after it. The configuration of the drawn integrator ran its settle bench in 1.4 to 2.5 minutes a corner.
+The run times below are wall times of each bench run, from the CI run of this revision (commit 74ea976, clean clone), in which the benches of all four corners run side by side on an 8-core machine with nothing else running. The whole CI run took 49 minutes (2956 s), against an aim of 30, most of it in the modulator bench at ff_cold and the fault reruns after it. The model benches run their block simulations on one ngspice thread each, one after another.
 
 | Bench | Per corner |
 |---|---|
-| modulator (217 master cycles, trtol = 1, extracted integrator) | 40 to 43 min (tt, ss_hot, ss_cold), 48 min (ff_cold) |
-| trim_top | 10 to 12 min |
-| cmfb_recovery | 5.6 to 5.9 min (tt, ss), 12.3 min (ff_cold) |
-| resonator | 3.1 min |
-| settle | 3.3 min (ff_cold) |
-| offset | 0.9 to 1.6 min a sample |
+| modulator (217 master cycles, trtol = 1, extracted integrator) | 25 to 26 min (tt, ss_hot, ss_cold), 31 min (ff_cold) |
+| sndr (block runs, fits, 13 model runs of 65536 samples) | 6.2 to 6.5 min, 10.6 min (ff_cold) |
+| fold (block runs, fits, 2 model runs) | 5.1 to 5.3 min, 9.8 min (ff_cold) |
+| agreement (2 integrator runs, ota1, model) | 4.4 to 4.8 min, 12.3 min (ff_cold) |
+| trim_top | 4.7 to 6.1 min |
+| cmfb_recovery | 2.5 to 3.2 min, 5.2 min (ff_cold) |
+| resonator | 1.4 min |
+| settle | 1.5 min, 2.7 min (ff_cold) |
+| offset | 0.7 min a sample |
 | psrr | a few seconds a sample |
 | startup, pm_integrator, pm_resonator | a few seconds |
 
