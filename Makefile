@@ -9,7 +9,7 @@ CORNER  ?= tt
 AMP     ?= -6
 DELTA   ?= 0.005
 
-.PHONY: typ corners mc model sndr check test signoff
+.PHONY: typ corners mc model sndr cal logic datasheet check test signoff
 
 typ:
 	signoff sim $(CONFIG) modulator --corner tt
@@ -30,6 +30,20 @@ model:
 
 sndr:
 	AMP=$(AMP) DELTA=$(DELTA) signoff sim model/fit.toml sndr_at --corner $(CORNER) --out build/sndr
+
+# the cal_ctrl search on the model, seeded with the offset of every mismatch
+# sample of the offset bench
+cal:
+	signoff sim $(CONFIG) calibration --corner tt --out build/cal
+
+# cal_ctrl's self-checking bench, reset test and routed block
+logic:
+	signoff sim $(CONFIG) logic_bench logic_flow --out build/logic_run
+
+# plots and the results table of doc/datasheet.rst, from the last `make signoff`
+datasheet:
+	PYTHONPATH=python $(PYTHON) doc/plots.py build/signoff/becnotch doc
+	$(PYTHON) doc/datasheet_table.py build/signoff/becnotch/spec/values.csv
 
 test:
 	$(PYTHON) -m pip install -q -r requirements.txt

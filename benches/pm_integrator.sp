@@ -119,6 +119,13 @@ ac dec 20 1 1e10
 let tv   = -(v(sump) - v(sumn))/(v(gp) - v(gn))
 let ti   = -(i(vyp) - i(vyn))/(i(vxp) - i(vxn))
 let tl   = (tv*ti - 1)/(tv + ti + 2)
+
+* loop gain for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+let tlmag = mag(tl)
+let tlph  = 180/pi*cph(tl)
+wrdata loop_gain.txt tlmag tlph
 let tmag = mag(tl)
 let tph  = 180/pi*cph(tl)
 let amag = mag((v(outp) - v(outn))/(v(gp) - v(gn)))

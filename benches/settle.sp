@@ -118,5 +118,10 @@ echo "settled_step_v = $&settled"
 echo "error_ideal_pct = $&eideal"
 echo "error_settled_pct = $&esettled"
 echo "error_pct = $&err"
+
+* measured phase for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt x1d
 .endc
 .end

@@ -166,6 +166,32 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    many iterations without convergence" in its operating point, while the same
    deck gave a clean .op. Fix: the noise analysis runs first.
 
+1.16 Reset released at the edge of the falling-edge flop
+   cal_ctrl takes bit2 in a flop on the falling edge of clk. In the first
+   version rst_n cleared every flop directly, and the logic bench released it
+   at the falling edge, where that flop would leave reset on its own clock
+   edge. An asynchronous rst_n can only be bounded in delay in the SDC, so no
+   timing check covered that release. Fix: rst_n still clears every
+   flop at once, but its release passes two flops on the rising edge, so
+   every flop leaves reset half a cycle or more from its edge. rst and the
+   search start two master cycles later.
+
+1.17 Synthesis period lost in the stock flow
+   The stock flow copies the text after -period in the SDC into its
+   synthesis script, and there it was the Tcl variable $period, which the
+   shell turned into an empty string, so abc mapped without a period.
+   Fix: flow/config.mk gives ABC_CLOCK_PERIOD_IN_PS.
+
+1.18 ota1 slew rate read from the feedthrough kick
+   The model first took ota1's slew rate as the steepest slope of x1 over
+   1 ns in the overload record, 129 V/us at tt. The settle bench's waveform
+   shows why that is wrong: at each step x1 first kicks 0.15 to 0.19 V the
+   other way through the summing-node capacitance, and only then slews, at
+   19.9 V/us at tt, 12.7 V/us at ss_cold and 25.0 V/us at ff_cold by the fit
+   below (sndr bench runs before the CI run). Fix: the slew rate is the mean
+   slope between 30 % and 70 % of the first 0.4 V overload step. The model's
+   settling in a phase is complete either way, so no SNDR figure moved.
+
 2. Points looked at without a failure
 -------------------------------------
 
@@ -439,12 +465,12 @@ Every parameter comes from block runs at the corner that the sign-off gives, thr
      - linear least squares, 9 uV rms residual at tt
    * - x1 limit, slew
      - the same run, then 8 phases of full scale against the DAC
-     - plateau within 5 % of the peak (design notes, 1.14); steepest slope over 1 ns
+     - plateau within 5 % of the peak (1.14), or the largest output when none is reached; mean slope between 30 % and 70 % of the first overload step (1.18)
    * - GBW (loop crossing)
      - ota1.sp: the integrating-phase loop of the phase-margin bench, by voltage injection
      - log-log crossing of the loop gain, which holds the feedback factor
    * - h_k, m_k, w0_k, c2_k, w2_k, w3_k, f_k, resonator output limit
-     - resonator.sp: resonator with its comparator as load, driven through 300 ohm by the x1 record of the ideal loop for 80 phases, then 16 phases of full scale
+     - resonator.sp: resonator with its comparator as load, driven through 300 ohm by the x1 record of the ideal loop for 80 phases, then 24 phases of full scale
      - linear least squares per phase, 34 uV rms residual at tt
    * - comparator offset and hysteresis
      - comparator.sp: comparator with the phases cell at trtol = 1, input ramped from -3 to +3 mV and back over 60 decisions each way

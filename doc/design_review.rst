@@ -53,17 +53,17 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - Search truncates instead of rounding
      - medium
      - Half-LSB cell on during the search
-     - trim_dac has the half cell; logic bench pending (cal_ctrl)
+     - trim_dac has the half cell; logic_bench sweeps the offset of the model over the whole trim range in quarter-LSB steps of both signs
    * - L3
      - Calibration starts before the analog has settled
      - medium
      - 256-cycle wait after reset
-     - pending (cal_ctrl)
+     - cal_ctrl starts its first window at cycle 256; the calibration bench starts the model from rail states held for 20 us, and a logic_bench case releases rst_n while the states are held at the rails
    * - L4
      - bit1 and bit2 are valid together only in a narrow window
      - low to medium
      - Two holding latches keep each bit for a full master cycle
-     - cells/comparator.spice; the modulator bench prints decision_ns and decision_after_phase_ns at every corner; logic_slack pending
+     - cells/comparator.spice; the modulator bench prints decision_ns and decision_after_phase_ns at every corner; cal_ctrl takes bit1 on the rising and bit2 on the falling edge of clk, and flow/cal_ctrl.sdc gives both their input delays for logic_slack
    * - B1
      - 10 MHz OTA at 55 degrees misses 0.2% in 170 ns
      - high
@@ -73,7 +73,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - Calibration residual misses 1.5 mV
      - high
      - Rounding cell and switched-capacitor trim reference
-     - offset_after_calibration pending (cal_ctrl); the model and its trim DAC are in place
+     - offset_after_calibration over the 20 offsets of the transistor mismatch run, searched by cal_ctrl on the model with the measured trim steps
    * - B3
      - SNDR margin about 1 dB at the worst signal phase
      - medium
@@ -98,7 +98,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - The DC operating point leaves the loop states anywhere, and a third-order single-bit loop need not recover
      - high
      - rst port shorts the outputs and the summing nodes of both OTAs
-     - modulator bench starts with 16 cycles of rst; rst timing in cal_ctrl pending
+     - modulator bench starts with 16 cycles of rst; cal_ctrl drives rst, checked by logic_bench
    * - R4
      - The 200-cycle modulator bench took about 35 minutes at tt
      - high
@@ -113,7 +113,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - The half-LSB cell raised the density, so the search ended up to 1.5 LSB low
      - medium
      - Half cell steers into outn; a higher code raises the density, trim_half lowers it
-     - trim_dac and trim_top benches print the signed step of every weight and the half cell; logic bench sweep pending (cal_ctrl)
+     - trim_dac and trim_top benches print the signed step of every weight and the half cell; logic_bench sweeps the offset over the trim range
    * - R7
      - At the default trtol the StrongARM took the wrong branch for inputs up to 0.19 V in a quarter of the decisions
      - high
@@ -128,7 +128,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - A 16-cycle reset released during the supply ramp ends before the bias has started
      - high
      - cal_ctrl holds rst from the first master cycle to cycle 224 and starts counting at cycle 256
-     - `make powerup`, the whole modulator at ss_cold on a 10 us ramp with rst driven as cal_ctrl will drive it, meets every swing, function and decision limit after release (design notes, section 2.5); cal_ctrl pending
+     - `make powerup`, the whole modulator at ss_cold on a 10 us ramp with rst driven as cal_ctrl will drive it, meets every swing, function and decision limit after release (design notes, section 2.5); logic_bench checks the rst sequence of cal_ctrl
    * - V3
      - The settle and agreement benches start from the rail operating point
      - medium
@@ -138,7 +138,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - Nothing raises rst after a long overload, and the loop stays stuck unless the OTAs clip
      - medium
      - cal_ctrl raises rst for 16 cycles after 32 equal decisions; the model holds the fitted OTA output limits
-     - The model holds x1 and resonator output limits fitted from overload records at each corner; cal_ctrl and its overload case pending
+     - The model holds x1 and resonator output limits fitted from overload records at each corner; logic_bench drives 1.5 times full scale for 200 samples, checks that rst rises and that the loop converts again, and that a -2 dBFS sine never raises rst
    * - Trim DAC on transistors
      - A reversed or dead trim DAC meets every row, because no bench runs the transistor DAC into the first summing nodes with the cal short on
      - high

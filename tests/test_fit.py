@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import optimize, signal
 
-from becnotch.fit import (fit_comparator, fit_integrator, fit_limit, fit_loop_gain,
+from becnotch.fit import (fit_step_rate, fit_comparator, fit_integrator, fit_limit, fit_loop_gain,
                           fit_noise, fit_resonator, fit_slew, ktc_variance,
                           noise_power, noise_sequence)
 
@@ -395,3 +395,17 @@ def test_fit_limit_soft_plateau_needs_wider_tolerance():
     assert fit_limit(x, tolerance=0.05) == pytest.approx((1.375 + 1.382 + 1.404 + 1.43) / 4)
     with pytest.raises(ValueError):
         fit_limit(x, tolerance=0.6)
+
+
+def test_fit_step_rate_past_the_kick():
+    t = np.linspace(0, 100e-9, 2001)
+    # kick of +0.15 V, then a ramp of -25 V/us to -0.4 V
+    v = np.where(t < 4e-9, 0.15 * t / 4e-9, 0.15 - 25e6 * (t - 4e-9))
+    v = np.maximum(v, -0.4)
+    assert fit_step_rate(t, v, 0.0, -0.4) == pytest.approx(25e6, rel=1e-3)
+    assert fit_step_rate(t, -v, 0.0, 0.4) == pytest.approx(25e6, rel=1e-3)
+    assert fit_step_rate(t, v * 2, 0.0, -0.8) == pytest.approx(50e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        fit_step_rate(t, v, 0.0, 0.4)
+    with pytest.raises(ValueError):
+        fit_step_rate(t[:5], v[:4], 0.0, -0.4)

@@ -76,25 +76,31 @@ def reset_source(vddd):
 # ---------------------------------------------------------------- running ngspice
 def run_deck(corner, body_name, stimulus, tstop, workdir, includes=()):
     """Assemble header, cells, stimulus and deck body, run ngspice, return the folder."""
+    body = (DECKS / body_name).read_text().replace("@TSTOP@", f"{tstop:.6e}")
+    run_text(corner, body_name, body, workdir, stimulus, includes)
+    return Path(workdir)
+
+
+def run_text(corner, name, body, workdir, stimulus=(), includes=()):
+    """Run a deck body after the corner header and cells; return the log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    body = (DECKS / body_name).read_text().replace("@TSTOP@", f"{tstop:.6e}")
-    lines = [f"* {body_name} at {corner.name}",
+    lines = [f"* {name} at {corner.name}",
              f".include {corner.header}",
              f".include {corner.netlist}"]
     lines += [f".include {ROOT / path}" for path in includes]
     lines += list(stimulus)
     lines.append(body)
-    deck = workdir / body_name
+    deck = workdir / name
     deck.write_text("\n".join(lines) + "\n")
     log = workdir / (deck.stem + ".log")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                             stdout=log.open("w"), stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace").lower()
-    bad = [word for word in ERROR_WORDS if word in text]
+    text = log.read_text(errors="replace")
+    bad = [word for word in ERROR_WORDS if word in text.lower()]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck} ({result.returncode}, {bad}); see {log}")
-    return workdir
+    return text
 
 
 def read_wrdata(path, min_rows=2):

@@ -208,6 +208,33 @@ def fit_slew(t, v, span=1e-9):
     return float(np.max(np.abs(slopes)))
 
 
+def fit_step_rate(t, v, v_start, v_final, low=0.3, high=0.7):
+    """Mean slope (V/s) of a step between low and high of its way to v_final.
+
+    The feedthrough kick at the start of a switched-capacitor step moves the
+    output the other way first, so the first crossings in the step's direction
+    lie past it.
+    """
+    t = _record(t, "t")
+    v = _record(v, "v")
+    _same_length(t=t, v=v)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t must increase strictly")
+    step = v_final - v_start
+    if step == 0 or not 0 < low < high < 1:
+        raise ValueError("a step and 0 < low < high < 1 are needed")
+    progress = (v - v_start) / step
+    times = []
+    for level in (low, high):
+        above = np.nonzero(progress >= level)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise ValueError(f"the record does not cross {level:g} of the step")
+        k = above[0]
+        fraction = (level - progress[k - 1]) / (progress[k] - progress[k - 1])
+        times.append(t[k - 1] + fraction * (t[k] - t[k - 1]))
+    return float(abs(step) * (high - low) / (times[1] - times[0]))
+
+
 def fit_loop_gain(f, gain_complex):
     """DC gain, unity-gain frequency and phase margin of an open-loop response.
 

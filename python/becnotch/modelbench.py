@@ -124,14 +124,14 @@ def fit_integrator(corner, folder):
     count = INTEGRATOR_SAMPLES
     result = fit.fit_integrator(x1[:count], u, d, blocks.parity(np.arange(count)), vref=VREF)
 
-    # full-scale input against the DAC drives x1 into the output limit
+    # Full-scale input against the DAC drives x1 into the output limit. The
+    # first of those phases is a 0.4 V step, whose middle gives the slew rate.
     over = x1[count:]
     t0 = float(blocks.phase_start(count))
-    t1 = float(blocks.phase_start(count + 3))
-    window = (wave["time"] >= t0) & (wave["time"] <= t1)
+    window = (wave["time"] >= t0) & (wave["time"] <= t0 + blocks.SAMPLE_AT)
     x1_wave = wave["v(x1p)"][window] - wave["v(x1n)"][window]
     result["x1_limit"], result["x1_limit_plateau"] = output_limit(over)
-    result["slew"] = fit.fit_slew(wave["time"][window], x1_wave)
+    result["slew"] = fit.fit_step_rate(wave["time"][window], x1_wave, x1[count - 1], x1[count])
     result["x1_peak_fit"] = float(np.max(np.abs(x1[:count])))
     result["x1_ideal_peak"] = float(np.max(np.abs(ideal)))
     return result

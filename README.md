@@ -113,7 +113,7 @@ The run times below are wall times of each bench run, from the CI run of this re
 
 ## 5. Set-up and use
 
-The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy, scipy and pytest, and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending.
+The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, jq, Python 3 with numpy, scipy and pytest (matplotlib for the datasheet plots), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending.
 
 - `make typ` runs the whole modulator at typical, DC inputs at zero and half scale for 100 master cycles each after 16 cycles of rst.
 - `make corners` runs the same bench at every corner.
@@ -121,6 +121,9 @@ The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with
 - `make mc` runs the benches whose rows take mismatch samples, at tt, with the 20 samples of the trim DAC through the top level.
 - `make model` runs the block simulations behind the model at one corner (CORNER, default tt) and prints the fitted parameters. Like the model benches, it needs the extracted integrator of `make layout`.
 - `make sndr AMP=-6 DELTA=0.005` runs the model at AMP dBFS and 2109.375 Hz with C1a and C1b DELTA above and below their fitted mean, 65536 samples at 12 signal phases, after the same block simulations.
+- `make cal` runs the start-up calibration bench: the offset of each of the 20 mismatch samples from the offset bench on transistors, then the cal_ctrl search on the model with that offset.
+- `make logic` runs the self-checking bench of cal_ctrl around the model, its reset test on the RTL and on a netlist mapped to sky130_fd_sc_hd, and flow/flow.sh, which routes cal_ctrl with the stock flow and times it at the slow and fast corners with a 5 % derate.
+- `make datasheet` writes the plots and the results table of doc/datasheet.rst from the last `make signoff`.
 - `make crossings` runs each block's shortest bench at five crossings of process, supply, temperature and passives outside the signed-off corners, and writes its table into doc/design_notes.rst. It fails while any figure misses.
 - `make powerup` runs the whole modulator at ss_cold from a supply ramp, with rst driven as the calibration logic will drive it.
 - `make check` runs the tests, `make layout` and `signoff run` on each configuration in signoff/. It is the test command of CI (.ci/run).
