@@ -169,6 +169,266 @@ The table below gives each row of the specification and of the project with its 
 
 .. results table start
 
+.. list-table:: Rows of the specification and of the project
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Worst (where)
+     - From
+   * - function_tt
+     - max 5 %FS
+     - 0.01348
+     -
+     -
+     -
+     - 0.01348 (tt)
+     - transistors, first integrator extracted
+   * - function
+     - max 5 %FS
+     - 0.01348
+     - 0.02113
+     - 0.02744
+     - 0.5461
+     - 0.5461 (ff_cold)
+     - transistors, first integrator extracted
+   * - supply_current
+     - max 1200 uA
+     - 646.4
+     -
+     -
+     -
+     - 646.4 (tt)
+     - transistors, first integrator extracted
+   * - startup
+     - max 20 us
+     - 8.763
+     - 9.35
+     - 9.225
+     - 8.328
+     - 9.35 (ss_hot)
+     - schematic
+   * - phase_margin_integrator
+     - min 55 deg
+     - 84.77
+     - 88.14
+     - 82.16
+     - 80.51
+     - 80.51 (ff_cold)
+     - extracted
+   * - phase_margin_resonator
+     - min 55 deg
+     - 78.25
+     - 79.55
+     - 77.47
+     - 76.1
+     - 76.1 (ff_cold)
+     - schematic
+   * - settling
+     - max 0.2 %
+     - 0.1335
+     - 0.1502
+     - 0.1304
+     - 0.1335
+     - 0.1502 (ss_hot)
+     - extracted
+   * - supply_rejection
+     - min 50 dB
+     - 59.68 to 63.82 (30 samples)
+     -
+     -
+     -
+     - 59.68 (tt sample 1)
+     - extracted
+   * - supply_rejection_stretch (stretch)
+     - min 60 dB
+     - 59.68 to 63.82 (30 samples)
+     -
+     -
+     -
+     - 59.68 (tt sample 1)
+     - extracted
+   * - sndr
+     - min 74 dB
+     - 75.66
+     - 75.45
+     - 75.88
+     - 75.4
+     - 75.4 (ff_cold)
+     - model (fitted at the corner, first integrator extracted)
+   * - sndr_stretch (stretch)
+     - min 80 dB
+     - 75.66
+     - 75.45
+     - 75.88
+     - 75.4
+     - 75.4 (ff_cold)
+     - model (fitted at the corner, first integrator extracted)
+   * - mismatch_folding
+     - max 3 dB
+     - 0.6881
+     - 1.113
+     - 0.6053
+     - 1.355
+     - 1.355 (ff_cold)
+     - model (fitted at the corner, first integrator extracted)
+   * - offset_after_calibration
+     - max 1.5 mV
+     - 0.02271 to 0.7227 (20 samples)
+     -
+     -
+     -
+     - 0.7227 (tt sample 16)
+     - model and cal_ctrl, offsets from transistors (extracted)
+   * - model_agreement
+     - max 3 %FS
+     - 0.1336
+     - 0.09568
+     - 0.04464
+     - 0.4813
+     - 0.4813 (ff_cold)
+     - model against extracted
+   * - logic_bench
+     - max 0 count
+     - 0
+     -
+     -
+     -
+     - 0 (one run)
+     - RTL and model in Icarus
+   * - logic_reset
+     - max 0 count
+     - 0
+     -
+     -
+     -
+     - 0 (one run)
+     - RTL and mapped netlist in Icarus
+   * - logic_slack
+     - min 0 ns
+     - 0.1256
+     -
+     -
+     -
+     - 0.1256 (one run)
+     - routed layout, OpenSTA
+   * - logic_violations
+     - max 0 count
+     - 0
+     -
+     -
+     -
+     - 0 (one run)
+     - routed layout
+   * - swing_x1
+     - max 0.6 V
+     - 0.4398
+     - 0.4309
+     - 0.4528
+     - 0.4486
+     - 0.4528 (ss_cold)
+     - transistors, first integrator extracted
+   * - swing_resonator
+     - max 0.7 V
+     - 0.4023
+     - 0.4289
+     - 0.4976
+     - 0.3816
+     - 0.4976 (ss_cold)
+     - transistors, first integrator extracted
+   * - decision_errors
+     - max 0 count
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (tt)
+     - transistors, first integrator extracted
+   * - cmfb_recovery
+     - max 50 mV
+     - 17.28
+     - 13.56
+     - 18.62
+     - 21.05
+     - 21.05 (ff_cold)
+     - transistors, first integrator extracted
+   * - resonator_w
+     - min 0.776, max 0.824 ratio
+     - 0.7997
+     - 0.8004
+     - 0.8003
+     - 0.799
+     - 0.799 (ff_cold)
+     - schematic
+   * - resonator_w_large
+     - min 0.776, max 0.824 ratio
+     - 0.7997
+     - 0.8003
+     - 0.8005
+     - 0.799
+     - 0.799 (ff_cold)
+     - schematic
+   * - resonator_c2
+     - min 0.504, max 0.536 ratio
+     - 0.5183
+     - 0.5204
+     - 0.5206
+     - 0.5155
+     - 0.5155 (ff_cold)
+     - schematic
+   * - resonator_c2_large
+     - min 0.504, max 0.536 ratio
+     - 0.5183
+     - 0.5198
+     - 0.5207
+     - 0.5156
+     - 0.5156 (ff_cold)
+     - schematic
+   * - trim_sign
+     - min 0.5 sign
+     - 1
+     -
+     -
+     -
+     - 1 (tt)
+     - transistors, first integrator extracted
+   * - trim_lsb
+     - min 0.8, max 1.3 mV
+     - 0.9753
+     - 0.9897
+     - 0.9811
+     - 0.9581
+     - 0.9581 (ff_cold)
+     - transistors, first integrator extracted
+   * - offset_before_trim
+     - max 12 mV
+     - 0.02271 to 2.614 (20 samples)
+     -
+     -
+     -
+     - 2.614 (tt sample 19)
+     - extracted
+   * - model_swing_x1
+     - max 0.6 V
+     - 0.3889
+     - 0.3897
+     - 0.3902
+     - 0.389
+     - 0.3902 (ss_cold)
+     - model (fitted at the corner, first integrator extracted)
+   * - model_swing_resonator
+     - max 0.7 V
+     - 0.357
+     - 0.3609
+     - 0.3533
+     - 0.3649
+     - 0.3649 (ff_cold)
+     - model (fitted at the corner, first integrator extracted)
+
 .. results table end
 
 6. Plots
@@ -186,7 +446,7 @@ The plots are written by doc/plots.py from the run folders of the same sign-off 
 
 .. figure:: loop_gain.png
 
-   Integrating-phase loop gain of ota1 (extracted) and ota2 (schematic) at tt, from the phase-margin benches.
+   Integrating-phase loop gain of ota1 (extracted) and ota2 (schematic) at tt, from the phase-margin benches. The step in ota2's curve below 100 Hz comes from the bench's 100 Gohm resistors that set the summing-node bias, not from the OTA.
 
 .. figure:: calibration.png
 
@@ -200,3 +460,56 @@ The plots are written by doc/plots.py from the run folders of the same sign-off 
 ---------------
 
 Every figure of section 5 comes from one run of `signoff run signoff/becnotch.toml` in CI on a clean clone, named in section 7.1. The first integrator is simulated from its extracted netlist, every other analog block from schematic. The model figures come from command benches that simulate the blocks at the same corner, fit the model's parameters and run the model in Icarus. Circuit noise enters the model as an estimate from .noise and kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic figures come from Icarus and from the stock OpenROAD flow run by flow/flow.sh.
+
+7.1 Run
+~~~~~~~
+
+The figures of section 5 and the plots of section 6 come from the CI run of commit 1ac4e95 on a clean clone with an empty HOME, on an 8-core machine. .ci/run installs the Python packages, runs the tests (90 passed), draws the first integrator with `make layout` and runs `signoff run` on both configurations. It took 3535 s and ended with exit status 0. The verdicts of that run are given below.
+
+.. list-table:: Verdicts of the CI run
+   :header-rows: 1
+
+   * - Configuration
+     - Item
+     - Verdict
+   * - becnotch
+     - lock (limits equal to the locked copy)
+     - pass
+   * - becnotch
+     - spec (29 rows at their corners and samples)
+     - pass, 29 of 29, 1867 s
+   * - becnotch
+     - faults (startup_pulldown_open, feedforward_uncrossed, trim_outputs_swapped, c2b_phases_swapped, count_window_short)
+     - pass, 5 of 5 caught, 1509 s
+   * - becnotch
+     - whole configuration
+     - SIGNOFF PASS
+   * - integrator1
+     - DRC, LVS, extraction, settling on the extracted netlist, the layout fault c1a_top_plate_on_c1b
+     - SIGNOFF PASS
+
+flow/flow.sh in the same run gave the timing below for the routed cal_ctrl, with parasitics from the flow's extraction and a 5 % derate. The setup figure is set by the 10 ns bound on the release of rst_n, and every other path has more than 185 ns of setup slack.
+
+.. list-table:: Timing of the routed calibration logic
+   :header-rows: 1
+
+   * - Corner
+     - Worst setup slack (ns)
+     - Worst hold slack (ns)
+   * - slow (ss, 100 C, 1.60 V)
+     - 10.008
+     - 0.324
+   * - fast (ff, -40 C, 1.95 V)
+     - 9.968
+     - 0.126
+
+7.2 Open items
+~~~~~~~~~~~~~~
+
+One item stays listed in signoff/pending. Outside the signed-off corners, at 1.62 V with low resistors and capacitors, the settling error of the extracted first integrator is 0.353 % at ss and 85 C and 0.304 % at ff and 85 C (limit 0.2 %), and the supply rejection without mismatch is 49.7, 43 and 48 dB at three such crossings (limit 50 dB). Three attempts on the bias and the OTAs are recorded in the design notes (section 3), and none meets every crossing. On the extracted integrator the best figures are 0.220 % and 0.172 % of settling error and 50.1, 46.0 and 55.6 dB of supply rejection, each from one of the attempts. Wider current-source units in both OTAs bring the settling error on the schematic to 0.139 % and 0.096 %, but they need ota1 drawn anew, and the layout's coupling would still add about 0.1 %. The crossings are not signed-off corners, and no row of the specification is judged there.
+
+The two stretch rows are missed and printed only. sndr_stretch (80 dB) has 75.4 to 75.9 dB on the model, and supply_rejection_stretch (60 dB) has 59.7 dB in the worst of its 30 samples.
+
+Three runs stay outside CI, and their last runs are recorded in the design notes: the 20 mismatch samples of the trim DAC through the top level (`make mc`, 0.941 to 1.013 mV per LSB at tt), the crossings (`make crossings`) and the power-up from a supply ramp (`make powerup`). The crossings and the trim DAC samples ran on the drawn first integrator, with the analog cells and layout of this revision. The power-up ran on the schematic of an earlier revision. The tgate and trim_dac block benches have no row, so CI does not run them.
+
+Some points are known and not mended. The comparator's offset and hysteresis enter the model resolved to 0.1 mV. The model's DC swings sit 10 to 15 % below those of the transistor modulator, and the difference is not traced. The extracted modulator has 3 mV of offset at ff_cold, against under 0.1 mV at the other corners, which the calibration removes but which is not traced. CI takes 59 minutes, against an aim of 30.

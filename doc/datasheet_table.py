@@ -32,6 +32,10 @@ SOURCE = {
     "mismatch_folding": MODEL,
     "offset_after_calibration": "model and cal_ctrl, offsets from transistors (extracted)",
     "model_agreement": "model against extracted",
+    "resonator_w": "schematic",
+    "resonator_w_large": "schematic",
+    "resonator_c2": "schematic",
+    "resonator_c2_large": "schematic",
     "logic_bench": "RTL and model in Icarus",
     "logic_reset": "RTL and mapped netlist in Icarus",
     "logic_slack": "routed layout, OpenSTA",
@@ -40,6 +44,9 @@ SOURCE = {
     "model_swing_resonator": MODEL,
     "offset_before_trim": "extracted",
 }
+
+# rows judged on one run that no corner bears on
+ONE_RUN = ("logic_bench", "logic_reset", "logic_slack", "logic_violations")
 
 
 def rows_of_configs():
@@ -69,10 +76,19 @@ def worst(row, values):
 
 
 def table(csv_path):
-    measured = {}
+    # A row may be listed twice for one place, rounded apart; two values that
+    # differ beyond rounding leave the figure undecided, and that stops the table.
+    places = {}
     with open(csv_path) as handle:
         for entry in csv.DictReader(handle):
-            measured.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+            key = (entry["row"], entry["where"])
+            value = float(entry["value"])
+            if key in places and abs(places[key] - value) > 1e-4 * max(1.0, abs(value)):
+                raise SystemExit(f"{csv_path}: {key[0]} at {key[1]} has {places[key]} and {value}")
+            places.setdefault(key, value)
+    measured = {}
+    for (name, where), value in places.items():
+        measured.setdefault(name, []).append((where, value))
 
     lines = [".. list-table:: Rows of the specification and of the project",
              "   :header-rows: 1", "",
@@ -100,7 +116,7 @@ def table(csv_path):
             found = [value for where, value in values if where == corner]
             lines.append(f"     - {found[0]:.4g}" if found else "     -")
         where, value = worst(row, values)
-        lines.append(f"     - {value:.4g} ({where})")
+        lines.append(f"     - {value:.4g} ({'one run' if name in ONE_RUN else where})")
         lines.append(f"     - {SOURCE.get(name, 'transistors, first integrator extracted')}")
     return lines
 

@@ -172,5 +172,5 @@ The plan was reviewed before circuit design, and again after the first circuit w
    * - M4
      - Low resistors and capacitors at 1.62 V raise the bias current 1.6 times and take the ota1 loads out of saturation, so settling and supply rejection miss at two and three crossings outside the signed-off corners
      - medium
-     - Open: more headroom for the ota1 loads and cascodes, or a bias current that follows the resistors less
+     - Open after three recorded attempts (re-centred cascode gates, a diffusion resistor in the beta multiplier, wider current-source units): none meets every crossing, and the last needs ota1 drawn anew
      - `make crossings` (design notes, section 3); listed in signoff/pending

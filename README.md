@@ -43,7 +43,11 @@ The table below gives each row of the specification and each project row with it
 | model_agreement (%FS rms) | max 3 | 0.134 | 0.096 | 0.045 | 0.481 |
 | model_swing_x1 (model, V) | max 0.6 | 0.389 | 0.390 | 0.390 | 0.389 |
 | model_swing_resonator (model, V) | max 0.7 | 0.357 | 0.361 | 0.353 | 0.365 |
-| offset_after_calibration | max 1.5 mV | pending, cal_ctrl not built | | | |
+| offset_after_calibration (model and cal_ctrl, mV, 20 samples at tt) | max 1.5 | 0.023 to 0.723 (signed -0.301 to +0.723) | | | |
+| logic_bench (failures of 142 cases, cal_ctrl RTL around the model) | max 0 | 0 | | | |
+| logic_reset (outputs unknown after reset, RTL and mapped netlist) | max 0 | 0 | | | |
+| logic_slack (worst setup and hold slack of the routed block, ns) | min 0 | 0.126 (hold, fast corner) | | | |
+| logic_violations (routing, antenna, DRC and electrical) | max 0 | 0 | | | |
 
 The model rows come from the command benches sndr, fold and agreement, which simulate the blocks at the corner (integrator1 extracted, the others schematic), fit the real-number model in model/ and run it in Icarus. The sndr row takes C1a and C1b 0.5 % above and below their fitted mean and the circuit noise estimate, at one signal phase, and the bench prints the worst of 12 phases beside it. The noise terms are estimates from .noise at the ota1 gates with the loop closed and from kT/C of the extracted C1 unit, because ngspice has no periodic noise analysis. The table below gives them, in-band at -6 dBFS and referred to the input, with the other figures that the model benches print.
 
@@ -60,9 +64,13 @@ The model rows come from the command benches sndr, fold and agreement, which sim
 | fitted C1a/C1b difference (%) | 0.008 | 0.002 | 0.006 | 0.044 |
 | ota1 loop crossing (MHz) | 79.3 | 64.1 | 62.6 | 99.6 |
 | x1 and resonator output limits (V) | 1.61, 1.64 | 1.40, 1.40 | 1.49, 1.48 | 1.85, 1.89 |
+| ota1 slew rate, past the feedthrough kick (V/us) | 19.9 | 14.4 | 12.7 | 25.0 |
+| comparator offset and hysteresis (mV, resolved to 0.1 mV) | 0.00, 0.09 | 0.00, 0.09 | 0.00, 0.09 | -0.05, -0.01 |
 | integrator and resonator fit residual (uV rms) | 9, 34 | 8, 78 | 11, 40 | 33, 71 |
 
 The conventional loop is behavioural and the same at every corner. The model's DC swings (x1 0.389 V at tt) sit 10 to 15 % below the transistor modulator's (0.440 V), and the difference is not traced. A planted fault (C2b's bottom-plate switches on the wrong phases) takes the sndr row to -7.0 to -7.8 dB at the four corners. The model, its fits and the noise estimate are described in doc/design_notes.rst, section 4.
+
+The calibration bench takes the input offset of each of the 20 mismatch samples from the offset bench (transistors, extracted integrator, tt), puts it into the model with the trim steps of the trim_top table below at tt, and runs the cal_ctrl RTL's search on it in Icarus. The offsets are -2.61 to +1.70 mV before trim and -0.30 to +0.72 mV after it. The search keeps the largest code whose offset stays at most zero with the half cell on, to within one count of 4096 samples (about 0.3 mV), so the residual lies within about -0.8 to +0.8 mV. doc/calibration.png plots each sample. flow/flow.sh routes cal_ctrl with the stock flow and times the routed block with its parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate. The worst setup slack is 10.01 ns (slow) and 9.97 ns (fast), set by the 10 ns bound on the release of rst_n; every other path (between flops, from bit1 and bit2, to the outputs) has more than 185 ns, read with OpenSTA on the routed block of the same run. The worst hold slack is 0.324 ns (slow) and 0.126 ns (fast). The routed block has no DRC, antenna, slew or capacitance violation. The planted logic fault (each count window closes one cycle early) fails 8 of the 142 cases of logic_bench, all of them offsets on a whole LSB, where the search then keeps one bit too many.
 
 The trim_top bench gives the signed step of every weight through the top level's wiring with cal_short on, in LSB of its own mean. The half cell lowers the density, as the search needs.
 
@@ -95,19 +103,22 @@ The modulator configuration simulates the extracted netlist with the fingers of 
 
 ## 4. Bench run times
 
-The run times below are wall times of each bench run, from the CI run of this revision (commit 74ea976, clean clone), in which the benches of all four corners run side by side on an 8-core machine with nothing else running. The whole CI run took 49 minutes (2956 s), against an aim of 30, most of it in the modulator bench at ff_cold and the fault reruns after it. The model benches run their block simulations on one ngspice thread each, one after another.
+The run times below are wall times of each bench run, from the CI run of this revision (commit 1ac4e95, clean clone), in which the benches of all four corners run side by side on an 8-core machine. Nothing else ran beside it except, in its last ten minutes, a few short crossing benches. The whole CI run took 59 minutes (3535 s), against an aim of 30: 31 minutes for the rows, 25 minutes for the five planted faults (the resonator fault reruns the sndr bench at the four corners one after another) and 3 minutes for the layout and tests. The model benches run their block simulations on one ngspice thread each, one after another.
 
 | Bench | Per corner |
 |---|---|
-| modulator (217 master cycles, trtol = 1, extracted integrator) | 25 to 26 min (tt, ss_hot, ss_cold), 31 min (ff_cold) |
-| sndr (block runs, fits, 13 model runs of 65536 samples) | 6.2 to 6.5 min, 10.6 min (ff_cold) |
-| fold (block runs, fits, 2 model runs) | 5.1 to 5.3 min, 9.8 min (ff_cold) |
-| agreement (2 integrator runs, ota1, model) | 4.4 to 4.8 min, 12.3 min (ff_cold) |
-| trim_top | 4.7 to 6.1 min |
-| cmfb_recovery | 2.5 to 3.2 min, 5.2 min (ff_cold) |
-| resonator | 1.4 min |
-| settle | 1.5 min, 2.7 min (ff_cold) |
+| modulator (217 master cycles, trtol = 1, extracted integrator) | 20 to 21 min (tt, ss_hot, ss_cold), 25 min (ff_cold) |
+| sndr (block runs, fits, 13 model runs of 65536 samples) | 4.8 to 5.1 min, 9.2 min (ff_cold) |
+| fold (block runs, fits, 2 model runs) | 4.5 to 4.9 min, 8.9 min (ff_cold) |
+| agreement (2 integrator runs, ota1, model) | 4.0 to 4.2 min, 11.7 min (ff_cold) |
+| trim_top | 4.6 to 6.1 min |
+| cmfb_recovery | 2.0 to 2.1 min, 5.0 min (ff_cold) |
+| resonator | 1.2 to 1.4 min |
+| settle | 0.8 to 0.9 min, 1.6 min (ff_cold) |
 | offset | 0.7 min a sample |
+| calibration (offset bench, then the search on the model) | 0.7 to 0.8 min a sample |
+| logic_flow (stock flow to a routed block, timing at two corners) | 2.4 min, one run |
+| logic_bench (142 cases, reset test on RTL and gates) | 0.8 min, one run |
 | psrr | a few seconds a sample |
 | startup, pm_integrator, pm_resonator | a few seconds |
 
