@@ -13,17 +13,7 @@ module tb_reset;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    cal_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .bit1      (bit1),
-        .bit2      (bit2),
-        .trim      (trim),
-        .trim_half (trim_half),
-        .cal_short (cal_short),
-        .rst       (rst),
-        .done      (done)
-    );
+    cal_ctrl dut (.*);
 
     int unknown = 0;
     int checks  = 0;

@@ -51,8 +51,8 @@ def figure(text, name):
 
 def simulate(sources, top, folder, plusargs=(), defines=()):
     image = Path(folder) / f"{top}.vvp"
-    run(["iverilog", "-g2012", *[f"-D{item}" for item in defines], "-o", image,
-         *sources, "-s", top])
+    run(["iverilog", "-g2012", "-I", ROOT / "tb", *[f"-D{item}" for item in defines],
+         "-o", image, *sources, "-s", top])
     return run(["vvp", "-n", image, *plusargs], cwd=folder, log=Path(folder) / f"{top}.log")
 
 
