@@ -16,7 +16,7 @@ The loop is a delaying integrator, a double-sampled resonator that also sums the
 
 ## 2. Results
 
-The table below gives each row of the specification and each project row with its figure at every corner. All figures come from the CI run of this revision (`signoff run signoff/becnotch.toml` on a clean clone), with the first integrator extracted from its layout and every other block from schematic. A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
+The table below gives each row of the specification and each project row with its figure at every corner. All figures come from the CI run of commit 1ac4e95 (`signoff run signoff/becnotch.toml` on a clean clone), with the first integrator extracted from its layout and every other block from schematic. The later commits change no circuit or model, and the benches that they touch give the same figures. A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The benches also print the figures below, which no row judges. The tail margin i
 | x1 and resonator output common mode (V) | 0.897, 0.901 | 0.896, 0.900 | 0.895, 0.899 | 0.901, 0.901 |
 | x1 common mode in the settle bench (V) | 0.879 | 0.882 | 0.881 | 0.877 |
 
-The density error at ff_cold comes from the zero-input segment, whose density is 0.0055 there against 0.0001 at the other corners. On the schematic it was 0.009 %FS, so the drawn integrator adds about 3 mV of offset at that corner. The 20 mismatch samples of trim_lsb_mismatch run in `make mc`, outside CI, because trim_top takes 8 to 12 minutes a run. Its run of this revision at tt (extracted integrator) gave an LSB of 0.941 to 1.013 mV over the 20 samples and the nominal run, and a half-cell step of -0.53 to -0.63 LSB. Runs at corner crossings outside the signed-off corners, and a power-up from a supply ramp, are recorded in doc/design_notes.rst.
+The density error at ff_cold comes from the zero-input segment, whose density is 0.0055 there against 0.0001 at the other corners. On the schematic it was 0.009 %FS, so the drawn integrator adds about 3 mV of offset at that corner. The 20 mismatch samples of trim_lsb_mismatch run in `make mc`, outside CI, because trim_top takes 8 to 12 minutes a run. Its last run at tt (extracted integrator, with the cells and layout of this revision) gave an LSB of 0.941 to 1.013 mV over the 20 samples and the nominal run, and a half-cell step of -0.53 to -0.63 LSB. Runs at corner crossings outside the signed-off corners, and a power-up from a supply ramp, are recorded in doc/design_notes.rst.
 
 ## 3. Drawn first integrator
 
@@ -103,7 +103,7 @@ The modulator configuration simulates the extracted netlist with the fingers of 
 
 ## 4. Bench run times
 
-The run times below are wall times of each bench run, from the CI run of this revision (commit 1ac4e95, clean clone), in which the benches of all four corners run side by side on an 8-core machine. Nothing else ran beside it except, in its last ten minutes, a few short crossing benches. The whole CI run took 59 minutes (3535 s), against an aim of 30: 31 minutes for the rows, 25 minutes for the five planted faults (the resonator fault reruns the sndr bench at the four corners one after another) and 3 minutes for the layout and tests. The model benches run their block simulations on one ngspice thread each, one after another.
+The run times below are wall times of each bench run, from the CI run of commit 1ac4e95 on a clean clone, in which the benches of all four corners run side by side on an 8-core machine. Nothing else ran beside it except, in its last ten minutes, a few short crossing benches. The whole CI run took 59 minutes (3535 s), against an aim of 30: 31 minutes for the rows, 25 minutes for the five planted faults (the resonator fault reruns the sndr bench at the four corners one after another) and 3 minutes for the layout and tests. The model benches run their block simulations on one ngspice thread each, one after another.
 
 | Bench | Per corner |
 |---|---|
