@@ -9,31 +9,41 @@ CORNER  ?= tt
 AMP     ?= -6
 DELTA   ?= 0.005
 
+# Every target that simulates the first integrator takes its extracted
+# netlist, which `make layout` redraws whenever a source of it changes.
+CROSSINGS   := crossings/crossings.toml
+EXTRACTED   := build/layout/integrator1.sim.spice
+LAYOUT_SRC  := cells/integrator1.spice cells/ota1.spice cells/sc_cmfb.spice cells/tgate.spice
+LAYOUT_DEPS := $(LAYOUT_SRC) layout/integrator1.tcl layout/check.tcl layout/lvs_setup.tcl \
+               signoff/integrator1.toml python/becnotch/netlist.py
+
 .PHONY: typ corners mc model sndr cal logic datasheet check test signoff
 
-typ:
-	signoff sim $(CONFIG) modulator --corner tt
+# the modulator deck alone; the sign-off runs it inside the modulator command
+# bench, with the model
+typ: $(EXTRACTED)
+	signoff sim $(CROSSINGS) modulator_deck --corner tt --out build/typ
 
-corners:
+corners: $(EXTRACTED)
 	for corner in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) modulator --corner $$corner || exit 1; done
+	  signoff sim $(CROSSINGS) modulator_deck --corner $$corner --out build/corners/$$corner || exit 1; done
 
 # the benches whose rows take mismatch samples, at tt
-mc:
-	signoff sim $(CONFIG) psrr offset --corner tt --out build/mc
+mc: $(EXTRACTED)
+	signoff sim $(CONFIG) psrr calibration --corner tt --out build/mc
 	signoff sim crossings/crossings.toml trim_top --corner tt --out build/mc_trim
 
 # block runs at one corner, then the fitted model parameters; both need the
 # extracted first integrator of `make layout`
-model:
+model: $(EXTRACTED)
 	signoff sim model/fit.toml model --corner $(CORNER) --out build/model
 
-sndr:
+sndr: $(EXTRACTED)
 	AMP=$(AMP) DELTA=$(DELTA) signoff sim model/fit.toml sndr_at --corner $(CORNER) --out build/sndr
 
 # the cal_ctrl search on the model, seeded with the offset of every mismatch
 # sample of the offset bench
-cal:
+cal: $(EXTRACTED)
 	signoff sim $(CONFIG) calibration --corner tt --out build/cal
 
 # cal_ctrl's self-checking bench, reset test and routed block
@@ -64,7 +74,6 @@ check: test
 # ------------------------------------------------------------------------------
 # crossings and power-up, run outside CI
 # ------------------------------------------------------------------------------
-CROSSINGS        := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold_plow ss_hot_plow ff_hot_lv ff_hot_lv_phigh ff_cold_phigh
 CROSSING_BENCHES := startup pm_integrator pm_resonator settle psrr cmfb_recovery \
                     resonator trim_dac tgate comparator
@@ -76,7 +85,7 @@ CROSSINGS_JOBS   ?= 2
 
 # Every crossing runs and the table is written before a failure stops the
 # target. --samples 0 runs psrr once, without mismatch.
-crossings:
+crossings: $(EXTRACTED)
 	@mkdir -p $(CROSSINGS_OUT)
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
@@ -87,7 +96,7 @@ crossings:
 	$(PYTHON) crossings/table.py $(CROSSINGS_OUT) --config $(CROSSINGS) || status=1; \
 	exit $$status
 
-powerup:
+powerup: $(EXTRACTED)
 	signoff sim $(CROSSINGS) powerup --corner ss_cold -j 1 --out $(POWERUP_OUT)
 
 # ------------------------------------------------------------------------------
@@ -96,9 +105,11 @@ powerup:
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 LAYOUT_OUT  := build/layout
-LAYOUT_SRC  := cells/integrator1.spice cells/ota1.spice cells/sc_cmfb.spice cells/tgate.spice
 
 .PHONY: layout
+
+$(EXTRACTED): $(LAYOUT_DEPS)
+	$(MAKE) layout
 
 # Dummy MIM units with both plates on vssa are dropped before netgen, as the
 # sign-off LVS drops shorted dummies.

@@ -64,6 +64,9 @@ xresl  vdda vssa vddd vssd rlp rln vcml vcm_sum vbn
 .ic v(xihp)={vdd} v(xihn)={vdd} v(xrhp)={vdd} v(xrhn)={vdd}
 .ic v(xilp)=0     v(xiln)=0     v(xrlp)=0     v(xrln)=0
 
+* sparse solver for the transient
+.option klu
+
 .control
 set num_threads=1
 save xihp xihn xilp xiln xrhp xrhn xrlp xrln

@@ -46,18 +46,64 @@ xdut   vdda vssa vddd vssd inp inn vrefp vrefn phi1 phi2 rst cal half t4 t3 t2 t
 cb1    bit1  0 10f
 cb2    bit2  0 10f
 
+* ---------------------------------------------------------------- settled start of the trim reference
+* From the operating point the trim reference needs 23 to 43 us of clocking
+* to settle, and until then the residual current of code 16 drifts by
+* about 0.2 mV at the input through the zero-input segment. As in the
+* trim_top bench, its charge pump is replaced by its DC current in a first
+* operating point, and the trim nodes and the summing nodes start the
+* transient from there.
+.param ipump = 170n
+.param icx = 0.23 icrep = 0.23 icgp0 = 0.94 icgp = 0.94 icgn = 0.57 icdr = 0.93
+ipx    xdut.xtrim.x  0 {ipump}
+ipr    vdda xdut.xtrim.rep {ipump}
+vcref  cref  0 dc 0 ac 1
+xcref  cref  0 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
+.ic v(xdut.xtrim.x)={icx} v(xdut.xtrim.rep)={icrep} v(xdut.xtrim.gp0)={icgp0}
+.ic v(xdut.xtrim.gp)={icgp} v(xdut.xtrim.gn)={icgn} v(xdut.xtrim.dr)={icdr}
+.ic v(xdut.s1p)=0.17 v(xdut.s1n)=0.17
+
 * A StrongARM regenerates within one or two time steps, and at the default
 * trtol of 7 ngspice took the wrong branch in 20 of 68 decisions, for inputs
 * up to 0.16 V. trtol = 3 still let decisions follow the previous one at
 * ss_cold. trtol = 1 costs a quarter more at tt and nothing at ff_cold, where
-* the larger steps of trtol = 3 need more iterations each.
-.option trtol=1
+* the larger steps of trtol = 3 need more iterations each. KLU, the sparse
+* solver, runs the deck in about two thirds of the time with the same figures.
+.option trtol=1 klu
 
 .control
 set num_threads=1
-save bit1 bit2 vddd vdda i(vdda) phi1 phi2 xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.q
+
+* ---------------------------------------------------------------- trim reference start
+ac lin 1 1meg 1meg
+let ipump = real(mag(i(vcref)))/(2*pi*1e6) * 0.6 * 2.56e6
+alterparam ipump = $&ipump
+reset
+op
+let icx   = v(xdut.xtrim.x)
+let icrep = v(xdut.xtrim.rep)
+let icgp0 = v(xdut.xtrim.gp0)
+let icgp  = v(xdut.xtrim.gp)
+let icgn  = v(xdut.xtrim.gn)
+let icdr  = v(xdut.xtrim.dr)
+alterparam icx = $&icx
+alterparam icrep = $&icrep
+alterparam icgp0 = $&icgp0
+alterparam icgp = $&icgp
+alterparam icgn = $&icgn
+alterparam icdr = $&icdr
+alterparam ipump = 0
+reset
+
+* ---------------------------------------------------------------- transient
+save bit1 bit2 vddd vdda i(vdda) phi1 phi2 inp inn xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.q
 + xdut.latch xdut.xcmp.o1 xdut.xcmp.o2
 tran 0.5n 84.765625u 0 10n
+
+* loop states for the model comparison of the modulator command bench
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.txt v(inp) v(inn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.q)
 
 * ---------------------------------------------------------------- densities
 * last 90 cycles of each segment, y = 2 v/vddd - 1

@@ -77,6 +77,9 @@ xcref  cref  0 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 .ic v(xtrim.gp)={icgp} v(xtrim.gn)={icgn} v(xtrim.dr)={icdr}
 .ic v(s1p)=0.17 v(s1n)=0.17
 
+* sparse solver for the transient
+.option klu
+
 .control
 set num_threads=1
 

@@ -57,7 +57,7 @@ xlarge vdda vssa vddd vssd xlp xln vcm vcm_sum vbn
 * Trapezoidal steps of 10 ns ring by about 0.5 mV on the floating C2 plates,
 * and the default charge tolerance of 10 fC puts 3% on the small step's c2,
 * whose charge is 10 fC.
-.option method=gear chgtol=1e-16
+.option method=gear chgtol=1e-16 klu
 
 .control
 set num_threads=1

@@ -63,6 +63,9 @@ vlwn   lwn   0 0.15
 vl2p   l2p   0 0.9
 vl2n   l2n   0 0.9
 
+* sparse solver for the transient
+.option klu
+
 .control
 set num_threads=1
 save x1p x1n s1p s1n vdda xdut.xota.tail

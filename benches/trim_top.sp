@@ -72,7 +72,7 @@ xcref  cref  0 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 .ic v(xdut.s1p)=0.17 v(xdut.s1n)=0.17
 
 * StrongARM decisions, see the modulator bench
-.option trtol=1
+.option trtol=1 klu
 
 .control
 set num_threads=1

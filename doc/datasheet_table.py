@@ -43,6 +43,11 @@ SOURCE = {
     "model_swing_x1": MODEL,
     "model_swing_resonator": MODEL,
     "offset_before_trim": "extracted",
+    "offset_systematic": "extracted",
+    "resonator_c2_a": "schematic, fitted for the model",
+    "resonator_c2_b": "schematic, fitted for the model",
+    "resonator_w_a": "schematic, fitted for the model",
+    "resonator_w_b": "schematic, fitted for the model",
 }
 
 # rows judged on one run that no corner bears on

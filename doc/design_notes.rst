@@ -192,6 +192,36 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    slope between 30 % and 70 % of the first 0.4 V overload step. The model's
    settling in a phase is complete either way, so no SNDR figure moved.
 
+1.19 Sign-off too long for a two-core machine
+   The signed-off CI took 279 bench-minutes of spec runs and 63 of faults.
+   The model benches each ran their own block simulations (sndr, fold and
+   agreement at every corner, the agreement bench with two integrator runs
+   of its own), the offset of every mismatch sample was simulated twice (the
+   offset and calibration benches), and the resonator fault reran the sndr
+   bench at every corner. Fix: one modulator command bench a corner runs the
+   transistor deck, the block runs and the model; the calibration bench
+   prints the offset before and after trim from one run a sample; the
+   resonator fault is aimed at the fit of each accumulator in its own
+   command bench of about two minutes; KLU on every transient deck. The
+   deck itself holds about 70 of the remaining bench-minutes, because
+   trtol = 1 (1.6) nearly doubles its time: on 8 us of the deck at tt,
+   trtol = 7 took 61 s against 103 s, and a train of forced breakpoints
+   after each latch edge at trtol = 7 took as long as trtol = 1.
+
+1.20 Model integrator drifting from the closed loop
+   Driven by the transistor loop's own input and decisions, the model's
+   integrator drifted from the transistor x1 by up to 3.4 % of full scale
+   over a DC segment (1.97 % rms at tt), against 0.13 % for a sine in the
+   former agreement bench. The integrator block run had no trim DAC, whose
+   residual current at code 16 is an input offset of -0.12 to -0.17 mV
+   (calibration bench without mismatch), and in the modulator deck the trim
+   reference was still settling from its operating point through the
+   zero-input segment. An offset of 0.13 mV moves x1 by 0.04 mV a phase,
+   which open loop adds up to 9 mV over 200 phases. Fix: the integrator
+   block run holds the trim DAC at code 16, wired as in the top level, and
+   both it and the modulator deck start the trim reference settled, as the
+   offset and trim_top benches do.
+
 2. Points looked at without a failure
 -------------------------------------
 
@@ -544,4 +574,4 @@ The fit of a general second-order recursion per phase, rather than of c2 and w a
 
 The noise terms are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise at the OTA gates with the loop closed is what C1 carries away at the end of its dump, so each sample takes it as input-referred noise. Its white part is the integral of the spectrum above the flicker fit (10 Hz to 10 GHz), which holds the closed-loop bandwidth, and its flicker part keeps its 1/f spectrum and is not shaped. kT/C is 4kT/C1 per sample (sampling and transfer, both sides), with C1 the smallest of the four extracted C1 units at the corner and its wiring capacitance left out, which overstates it. Both enter the model as one seeded sequence. The in-band powers at -6 dBFS are printed by the sndr bench beside the SNDR.
 
-The sndr bench runs the model for 65536 samples at 2109.375 Hz and -6 dBFS with C1a and C1b set 0.5 % above and below their fitted mean, with the noise, at 12 signal phases. The row takes phase 0, and the worst phase is printed beside it. The fold bench runs phase 0 with and without that mismatch, and prints the conventional double-sampled second-order loop (behavioural, python/becnotch/loop.py) beside it. The agreement bench records a bitstream from the model loop with the fitted integrator, drives the extracted integrator and the model's integrator with it and the same input for 100 master cycles, and gives the rms difference of x1 in % of 0.6 V. It starts both from the transistor x1 two phases after release (design notes, 1.13).
+The model runs inside the modulator command bench, once a corner, after the transistor deck and the block runs. It runs for 65536 samples at 2109.375 Hz and -6 dBFS with C1a and C1b set 0.5 % above and below their fitted mean, at 12 signal phases, each phase with its own seeded noise record. The sndr row takes the worst phase, and the bench prints the phase-0 figure and the mean of the 12 beside it. Phase 0 runs once more with C1a and C1b matched and the same noise record, and the difference is the mismatch-folding figure, with the conventional double-sampled second-order loop (behavioural, python/becnotch/loop.py) printed beside it. For the agreement figure the model's integrator is driven by the transistor loop's own input and decisions, read at the end of each phase of the deck, for the 200 phases (100 master cycles) of each DC segment. It starts from the transistor x1 before the segment, two phases after release for the zero-input segment (1.13), and the larger rms difference of the two segments, in % of 0.6 V, is judged.

@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before circuit design, and again after the first circuit was assembled and after the plan was revised. Findings O1 to B4 come from the first review, R1 to R7 from the review of the first circuit, V1 to V4 from the review of the revised plan, the next three rows from a second reading of the plan, and M1 to M4 from the work on corners, mismatch and the drawn first integrator. The table below lists each finding with its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it. Pending means that the part which covers the finding is not built yet.
+The plan was reviewed before circuit design, and again after the first circuit was assembled and after the plan was revised. Findings O1 to B4 come from the first review, R1 to R7 from the review of the first circuit, V1 to V4 from the review of the revised plan, the next three rows from a second reading of the plan, and M1 to M4 from the work on corners, mismatch and the drawn first integrator. The rows from S1 on come from the review of the signed-off modulator, whose switch finding S1 and layout findings L1 to L5 are named apart from the S1 and L1 to L4 of the first review. The table below lists each finding with its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it. Pending means that the part which covers the finding is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +174,68 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - medium
      - Open after three recorded attempts (re-centred cascode gates, a diffusion resistor in the beta multiplier, wider current-source units): none meets every crossing, and the last needs ota1 drawn anew
      - `make crossings` (design notes, section 3); listed in signoff/pending
+   * - S1 (signed-off)
+     - The sndr row read one signal phase, 0.64 dB above its limit at the worst phase, and the model left out the trim DAC, bias, reference and distortion terms of the noise budget
+     - high
+     - The row judges the worst of 12 signal phases, each with its own noise record; the other terms enter the model with the next model work
+     - sndr row on modulator.sndr_db, with sndr_phase0_db and sndr_mean_db printed beside it; the missing terms are pending
+   * - S2 (signed-off)
+     - The model's closed loop was never compared with the transistors', and the printed swings differ by 10 to 30 %
+     - high
+     - The modulator bench holds the transistor deck and the model in one run, so that the sampled states can be compared
+     - model_agreement now drives the model integrator with the transistor loop's own input and decisions; the loop_agreement row on the sampled states is pending
+   * - S3 (signed-off)
+     - The common-mode supply rejection is 19.5 dB, so the differential figure rests on symmetry and mismatch, and only tt is held
+     - high
+     - Pending: find and cut the path while ota1 is resized
+     - Pending: supply_rejection_nominal and supply_rejection_cm rows at every corner
+   * - S4 (signed-off)
+     - The resonator's wire loads are the first estimates, 10 and 20 fF against 89 and 195 fF extracted on the integrator
+     - medium
+     - Pending: loads scaled from the redrawn integrator's extraction, with the comparator input
+     - Pending: pm_resonator, resonator rows and modulator rerun on them
+   * - S5 (signed-off)
+     - The function row resolves one decision in a 90-cycle window (6.7 mV at the input), and the README read half of one as 3 mV of offset
+     - low
+     - The README says what the row resolves; the offset bench runs without mismatch at every corner
+     - offset_systematic row on the calibration bench at every corner
+   * - S6 (signed-off)
+     - ss and ff at 85 C and 1.62 V with low passives miss settling and supply rejection
+     - high
+     - As M4; ota1 margins over 0.6 to 1.7 times the bias current, then a fifth locked corner
+     - `make crossings`; listed in signoff/pending as crossings_low_passives
+   * - L1 (signed-off)
+     - layout/integrator1.tcl is a general row placer and channel router of 534 lines
+     - medium
+     - Pending: a short script that reads like the floorplan
+     - Pending: integrator1 redrawn
+   * - L2 (signed-off)
+     - The block is 256,740 um2, six times a compact floorplan, with 89 fF on each summing node and 195 fF on each output
+     - medium
+     - Pending: ota1 against the array, switches beside their plates, short straps
+     - Pending: area and net capacitances printed by `make layout`
+   * - L3 (signed-off)
+     - The p and n halves differ by 28 and 56 % on the C1 top plates, and the outputs' makeup differs
+     - high
+     - Pending: mirror symmetry, each pair of nets within 5 %
+     - Pending: p/n capacitances printed by `make layout`
+   * - L4 (signed-off)
+     - The array centres C1a against C1b only, and C1p and C1n sit 110 um apart
+     - medium
+     - Pending: a 2-D common centroid for each half, one dummy ring
+     - Pending: integrator1 redrawn
+   * - L5 (signed-off)
+     - A single MIM unit extracts 43.9 fF between its own plates beside the kit's device, 4.4 % on every capacitor
+     - medium
+     - Pending: find the double count in the extraction setup or show it is real
+     - Pending: extraction of a single unit
+   * - C1 (signed-off)
+     - The spec benches took 279 bench-minutes and the faults 63 more, which a two-core machine cannot finish within CI's 120 minutes
+     - high
+     - One modulator command bench a corner runs the transistor deck, the block runs and the model; KLU on the transient decks; the offsets run once, in the calibration bench; the resonator fault is aimed at the resonator fit
+     - .ci/run prints each bench's wall time and the bench-minute total, faults included; the README records them
+   * - P1 (signed-off)
+     - The plan's 77.7 dB at 0.5 % mismatch is the best phase (mean 76.5 dB), and 80 dB lies beyond any NTF of this form
+     - for the plan
+     - Pending: a re-tuned P(z) if it pays, a quieter ota1, every term measured; the stretch row's analysis with three attempts
+     - sndr row at the worst phase; sndr_stretch printed

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from becnotch import spectrum  # noqa: E402
+from becnotch import modelbench, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FS = 5.12e6
@@ -42,7 +42,9 @@ def figure_of(text, name):
 def plot_spectrum(run, rows, out):
     sndr = {row["where"]: float(row["value"]) for row in rows if row["row"] == "sndr"}
     corner = min(sndr, key=sndr.get)
-    record = np.loadtxt(run / "spec" / "sndr" / corner / "phase0.txt")
+    folder = run / "spec" / "modulator" / corner
+    phase = figure_of((folder / "command.log").read_text(), "sndr_worst_phase_deg")
+    record = np.loadtxt(folder / f"phase{round(phase * modelbench.PHASES / 360)}.txt")
     bins, level = spectrum.spectrum_db(record[:, 1])
     frequency = bins * FS / len(record)
 
@@ -53,7 +55,8 @@ def plot_spectrum(run, rows, out):
     axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS")
-    axis.set_title(f"model, -6 dBFS at 2109.375 Hz, {corner}: SNDR {sndr[corner]:.1f} dB")
+    axis.set_title(f"model, -6 dBFS at 2109.375 Hz, {corner}, signal phase {phase:.0f} deg: "
+                   f"SNDR {sndr[corner]:.1f} dB")
     axis.grid(True, which="both", linewidth=0.3)
     fig.tight_layout()
     fig.savefig(out / "sndr_spectrum.png", dpi=110)

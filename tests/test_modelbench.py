@@ -37,6 +37,31 @@ def test_read_wrdata_rejects_garbled(tmp_path):
         blocks.read_wrdata(tmp_path / "absent.txt")
 
 
+def test_figures_of_a_log():
+    log = "Note: no compatibility mode\ndensity_error_pct = 0.013\nx1max   =  4.4e-01 at= 1e-06\nwrong_decisions = 0\n"
+    assert blocks.figures(log) == {"density_error_pct": 0.013, "wrong_decisions": 0.0}
+    with pytest.raises(RuntimeError):
+        blocks.figures("a = 1\na = 2\n")
+    with pytest.raises(RuntimeError):
+        blocks.figures("a = nothing\n")
+
+
+def test_log_errors_pass_over_figure_names():
+    assert blocks.log_errors("density_error_pct = 0.013\n") == []
+    assert blocks.log_errors("Error: measure  tdec  :  out of interval\n") == ["error"]
+    assert "timestep too small" in blocks.log_errors("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_bench_body_keeps_the_cells_that_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt integrator1 a b\n.ends\n.SUBCKT bias c\n.ends\n")
+    body = blocks.bench_body("modulator.sp", netlist).splitlines()
+    includes = [line for line in body if line.lower().startswith(".include")]
+    assert not any("integrator1" in line for line in includes)
+    assert [Path(line.split()[1]).name for line in includes] == ["resonator.spice", "becnotch.spice"]
+    assert all(Path(line.split()[1]).is_file() for line in includes)
+
+
 def test_corner_needs_signoff_environment():
     with pytest.raises(RuntimeError):
         blocks.Corner({})
@@ -97,3 +122,27 @@ def test_output_limit_plateau_and_fallback():
     assert plateau == 0 and limit == pytest.approx(1.87)
     with pytest.raises(ValueError):
         modelbench.output_limit([0.0, 0.0, 0.0])
+
+
+# ---------------------------------------------------------------- modulator record
+def test_loop_states_read_each_phase_end_and_decision():
+    n = np.arange(400)
+    starts = blocks.phase_start(n)
+    time = np.sort(np.r_[0.0, starts + 1e-9, starts + 120e-9, starts + 194e-9])
+    phase = np.searchsorted(starts, time, side="right") - 1
+    x1 = np.where(phase >= 0, 0.001 * phase, 0.0)
+    q = np.where((phase >= 0) & (phase % 3 == 0), 1.8, 0.0)
+    wave = {"time": time, "v(inp)": np.full(len(time), 1.05), "v(inn)": np.full(len(time), 0.75),
+            "v(xdut.x1p)": 0.9 + x1 / 2, "v(xdut.x1n)": 0.9 - x1 / 2, "v(xdut.q)": q}
+    states = modelbench.loop_states(wave, 1.8)
+    assert states["u"] == pytest.approx(np.full(400, 0.3))
+    assert states["x1"][[0, 7, 399]] == pytest.approx([0.0, 0.007, 0.399], abs=1e-5)
+    assert list(states["d"][:4]) == [1.0, -1.0, -1.0, 1.0]
+
+
+def test_loop_states_reject_a_short_record():
+    time = np.linspace(0, 40e-6, 100)
+    wave = {name: np.zeros(100) for name in ("v(inp)", "v(inn)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.q)")}
+    wave["time"] = time
+    with pytest.raises(RuntimeError):
+        modelbench.loop_states(wave, 1.8)

@@ -28,7 +28,7 @@ cb1    bit1  0 10f
 cb2    bit2  0 10f
 
 * as in the modulator bench, so that the StrongARM takes the right branch
-.option trtol=1
+.option trtol=1 klu
 
 .control
 set num_threads=1

@@ -40,7 +40,7 @@ cb2    bit2  0 10f
 * The C2 charges are tens of fC, so the charge tolerance is tightened as in the
 * resonator bench. Gear integration, which that bench also takes, ran this
 * record about 30% slower for no better fit.
-.option chgtol=1e-16
+.option chgtol=1e-16 klu
 
 .control
 set num_threads=1

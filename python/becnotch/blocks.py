@@ -2,6 +2,7 @@
 # blocks.py -- block simulations behind the model, at the sign-off corner
 # ------------------------------------------------------------------------------
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -18,6 +19,8 @@ SAMPLE_AT = 187e-9
 EDGE = 1e-9
 
 ERROR_WORDS = ("error", "fatal", "timestep too small", "singular matrix", "aborted")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
+INCLUDE_CELL = re.compile(r"^\.include\s+\.\./cells/(\w+)\.spice\s*$", re.I)
 
 
 # ---------------------------------------------------------------- corner
@@ -97,10 +100,50 @@ def run_text(corner, name, body, workdir, stimulus=(), includes=()):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                             stdout=log.open("w"), stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    bad = [word for word in ERROR_WORDS if word in text.lower()]
+    bad = log_errors(text)
     if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck} ({result.returncode}, {bad}); see {log}")
     return text
+
+
+def log_errors(text):
+    """Error words in an ngspice log, outside the figures that it prints."""
+    messages = FIGURE_LINE.sub("", text).lower()
+    return [word for word in ERROR_WORDS if word in messages]
+
+
+# ---------------------------------------------------------------- plain bench decks
+def subcircuits(netlist):
+    return {match.lower() for match in
+            re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
+
+
+def bench_body(name, netlist):
+    """A deck of benches/ as a command body: its cell includes that the netlist
+    already defines are dropped, the others point into cells/."""
+    defined = subcircuits(netlist)
+    lines = []
+    for line in (ROOT / "benches" / name).read_text().splitlines():
+        match = INCLUDE_CELL.match(line.strip())
+        if match and match.group(1).lower() in defined:
+            continue
+        if match:
+            line = f".include {ROOT / 'cells' / (match.group(1) + '.spice')}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def figures(log):
+    """Every 'name = number' line of a log, by name; a name printed twice is an error."""
+    found = {}
+    for name, value in FIGURE_LINE.findall(log):
+        if name in found:
+            raise RuntimeError(f"'{name}' printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise RuntimeError(f"'{name}' printed as {value!r}") from None
+    return found
 
 
 def read_wrdata(path, min_rows=2):

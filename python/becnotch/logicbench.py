@@ -23,8 +23,8 @@ LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 # 18, 20 and 24 above code 16, weight 16 that of code 16 above code 0, so
 # code 16 carries no trim.
 TRIM_LSB_MV = 0.975
-TRIM_WEIGHTS = (1.062, 2.019, 3.992, 8.014, 15.913)
-TRIM_HALF = -0.557
+TRIM_WEIGHTS = (1.060, 2.014, 3.988, 8.016, 15.923)
+TRIM_HALF = -0.565
 
 
 def say(name, value):
@@ -98,24 +98,25 @@ def bench_logic(folder):
 
 
 def transistor_offset(corner, folder):
-    """Input-referred offset of this mismatch sample from the offset bench, in mV."""
+    """Figures of the offset bench for this corner and mismatch sample."""
     # The offset bench's own cell includes go, and so does its probe of the
     # ota1 tail, a net that only signoff's mapping finds in the extracted cell.
-    deck = (ROOT / "benches" / "offset.sp").read_text().splitlines()
+    deck = blocks.bench_body("offset.sp", corner.netlist).splitlines()
     kept = [line.replace(" xdut.xota.tail", "") for line in deck
-            if not line.lower().startswith(".include ../cells")
-            and "tailvsd" not in line and "tailmin" not in line]
-    body = "\n".join(kept)
-    log = blocks.run_text(corner, "offset.sp", body, Path(folder))
-    values = re.findall(r"^offset_mv = (\S+)$", log, re.M)
-    if len(values) != 1:
+            if "tailvsd" not in line and "tailmin" not in line]
+    printed = blocks.figures(blocks.run_text(corner, "offset.sp", "\n".join(kept), Path(folder)))
+    if "offset_mv" not in printed:
         raise RuntimeError("the offset bench printed no offset_mv")
-    return float(values[0])
+    return printed
 
 
 def bench_calibration(corner, folder):
+    """The offset bench, then the cal_ctrl search on the model seeded with its offset."""
     folder = Path(folder)
-    offset_mv = transistor_offset(corner, folder / "offset")
+    printed = transistor_offset(corner, folder / "offset")
+    for name, value in printed.items():
+        say(name, value)
+    offset_mv = printed["offset_mv"]
 
     model = {"offset_in": offset_mv * 1e-3, "trim_lsb": TRIM_LSB_MV * 1e-3,
              "trim_half_w": TRIM_HALF, "trim_zero": TRIM_WEIGHTS[4]}

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# modelbench.py -- sndr, fold and agreement command benches
+# modelbench.py -- modulator, resonator and model command benches
 # ------------------------------------------------------------------------------
 import argparse
 import re
@@ -24,13 +24,9 @@ INTEGRATOR_SAMPLES = 128
 OVERLOAD_SAMPLES = 8
 RESONATOR_SAMPLES = 80
 RESONATOR_OVERLOAD = 24
-AGREEMENT_SAMPLES = 200
 DC_SAMPLES = 200
 LIMIT_TOLERANCE = 0.05
 LOOP_FIT_FROM = 100.0
-RESET_PHASES = 32
-END_OF_FIRST_PHASE = 190.3e-9
-HALF_PERIOD = 195.3125e-9
 
 
 def say(name, value):
@@ -284,7 +280,7 @@ def noise_file(fitted, corner, folder, seed=NOISE_SEED, samples=RECORD):
     ktc = fit.ktc_variance(ota["c1_farad"], corner.temp)
     white = ota["noise_white_var"] + ktc
     sequence = fit.noise_sequence(samples, FS, white, ota["noise_flicker_k"], seed)
-    path = Path(folder) / "noise.txt"
+    path = Path(folder) / f"noise_{seed}.txt"
     np.savetxt(path, sequence, fmt="%.9e")
 
     band = 20e3
@@ -315,14 +311,64 @@ def conventional_sndr(dbfs, delta):
     return spectrum.sndr_db(simulate_conventional(u, mismatch=delta)[2:], TONE_BIN, BAND_BINS)
 
 
-# ---------------------------------------------------------------- benches
-def bench_sndr(corner, folder, dbfs, delta):
-    fitted = fit_blocks(corner, folder)
-    images = model.compile(Path(folder) / "model")
-    params = with_mismatch(model_params(fitted), delta)
-    noise, inband = noise_file(fitted, corner, folder)
+# ---------------------------------------------------------------- transistor modulator
+SEGMENT_PHASES = 200
+AGREEMENT_STARTS = {"zero": 2, "half": SEGMENT_PHASES}
+DECISION_AT = 90e-9
 
-    signal = amplitude(dbfs) ** 2 / 2
+
+def transistor_modulator(corner, folder):
+    """The modulator deck on transistors: its printed figures and, for each
+    phase after reset, the input, the decision in force and x1 at its end."""
+    folder = Path(folder)
+    body = blocks.bench_body("modulator.sp", corner.netlist)
+    log = blocks.run_text(corner, "modulator.sp", body, folder)
+    return blocks.figures(log), loop_states(blocks.read_wrdata(folder / "modulator.txt"), corner.vddd)
+
+
+def loop_states(wave, vddd):
+    """Input and x1 at the end of each phase after reset, and the decision in force in it."""
+    n = np.arange(2 * SEGMENT_PHASES)
+    if wave["time"][-1] < blocks.phase_start(n[-1]) + blocks.SAMPLE_AT:
+        raise RuntimeError("the modulator record ends before its last phase")
+    t_end = blocks.phase_start(n) + blocks.SAMPLE_AT
+    return {
+        "u": blocks.sample(wave, "v(inp)", t_end) - blocks.sample(wave, "v(inn)", t_end),
+        "x1": blocks.sample(wave, "v(xdut.x1p)", t_end) - blocks.sample(wave, "v(xdut.x1n)", t_end),
+        "d": np.where(blocks.sample(wave, "v(xdut.q)", blocks.phase_start(n) + DECISION_AT)
+                      > vddd / 2, 1.0, -1.0),
+    }
+
+
+def loop_agreement(images, params, states, folder, start):
+    """rms and peak of the model integrator against the transistor x1 over one
+    segment, both driven by the transistor loop's own input and decisions."""
+    stop = start + SEGMENT_PHASES
+    u, d, x1 = states["u"], states["d"], states["x1"]
+    lines = "\n".join(f"{value:.9e} {int(decision > 0)}"
+                      for value, decision in zip(u[start - 1:stop - 1], d[start:stop]))
+    bits_file = Path(folder) / f"bits_{start}.txt"
+    bits_file.write_text(lines + "\n")
+    run = dict(params)
+    run.update(bits_file=bits_file, x1_start=x1[start - 1])
+    _, x1_model = model.run(images.tb_agreement, run, Path(folder) / f"agreement_{start}.txt")
+    if len(x1_model) != SEGMENT_PHASES:
+        raise RuntimeError(f"model wrote {len(x1_model)} samples, expected {SEGMENT_PHASES}")
+    error = x1_model - x1[start:stop]
+    return 100 * np.sqrt(np.mean(error ** 2)) / VREF, 100 * np.max(np.abs(error)) / VREF
+
+
+# ---------------------------------------------------------------- model figures
+def sndr_figures(images, params, fitted, corner, folder, dbfs, delta):
+    """SNDR at every signal phase, each with its own noise record, and the
+    figures around it."""
+    level = amplitude(dbfs)
+    apart = with_mismatch(params, delta)
+    signal = level ** 2 / 2
+    noises = []
+    for index in range(PHASES):
+        path, inband = noise_file(fitted, corner, folder, seed=NOISE_SEED + index)
+        noises.append(path)
     for term, power in inband.items():
         say(f"noise_{term}_v2", power)
         say(f"noise_{term}_alone_db", 10 * np.log10(signal / power))
@@ -330,93 +376,94 @@ def bench_sndr(corner, folder, dbfs, delta):
     results = []
     for index in range(PHASES):
         phase = 360.0 * index / PHASES
-        sndr, x1_peak, r_peak = model_sndr(images, params, folder, f"phase{index}",
-                                           amplitude(dbfs), phase, noise)
+        sndr, x1_peak, r_peak = model_sndr(images, apart, folder, f"phase{index}", level, phase,
+                                           noises[index])
         log(f"phase {phase:.0f} deg: sndr {sndr:.2f} dB, x1 peak {x1_peak:.3f} V, r peak {r_peak:.3f} V")
         results.append((sndr, phase, x1_peak, r_peak))
-    quiet, _, _ = model_sndr(images, params, folder, "quiet", amplitude(dbfs), 0.0)
     worst = min(results)
-
-    say("sndr_db", results[0][0])
-    say("sndr_worst_db", worst[0])
+    say("sndr_db", worst[0])
     say("sndr_worst_phase_deg", worst[1])
-    say("sqnr_db", quiet)
+    say("sndr_phase0_db", results[0][0])
+    say("sndr_mean_db", np.mean([row[0] for row in results]))
     say("model_x1_peak_v", max(row[2] for row in results))
     say("model_r_peak_v", max(row[3] for row in results))
 
-    # the DC segments of the transistor modulator bench, 100 master cycles each
-    x1_peak = r_peak = 0.0
-    for name, level in (("zero", 0.0), ("half", VREF / 2)):
-        run = model_params(fitted)
-        run.update(samples=DC_SAMPLES, amp=0.0, dc=level)
-        _, _, x1, r = model.run(images.tb_model, run, Path(folder) / f"dc_{name}.txt")
-        x1_peak = max(x1_peak, np.max(np.abs(x1)))
-        r_peak = max(r_peak, np.max(np.abs(r)))
-    say("model_x1_dc_peak_v", x1_peak)
-    say("model_r_dc_peak_v", r_peak)
-    report(fitted)
+    quiet, _, _ = model_sndr(images, apart, folder, "quiet", level, 0.0)
+    say("sqnr_db", quiet)
+    return results[0][0], noises[0]
 
 
-def bench_fold(corner, folder, dbfs, delta):
-    fitted = fit_blocks(corner, folder)
-    images = model.compile(Path(folder) / "model")
-    params = model_params(fitted)
-    noise, _ = noise_file(fitted, corner, folder)
-    level = amplitude(dbfs)
-
-    matched, _, _ = model_sndr(images, with_mismatch(params, 0.0), folder, "matched", level, 0.0, noise)
-    apart, _, _ = model_sndr(images, with_mismatch(params, delta), folder, "apart", level, 0.0, noise)
+def mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise):
+    """SNDR loss with C1a and C1b apart, at signal phase 0 and the same noise
+    record; the conventional loop beside it."""
+    matched, _, _ = model_sndr(images, with_mismatch(params, 0.0), folder, "matched",
+                               amplitude(dbfs), 0.0, noise)
     say("sndr_matched_db", matched)
-    say("sndr_mismatched_db", apart)
-    say("sndr_drop_db", matched - apart)
+    say("sndr_drop_db", matched - apart_db)
 
     plain = conventional_sndr(dbfs, 0.0)
     folded = conventional_sndr(dbfs, delta)
     say("conventional_matched_db", plain)
     say("conventional_mismatched_db", folded)
     say("conventional_drop_db", plain - folded)
-    report(fitted)
 
 
-def bench_agreement(corner, folder, dbfs):
-    fitted = fit_blocks(corner, folder, parts=("integrator", "ota1"))
-    images = model.compile(Path(folder) / "model")
+def dc_swings(images, params, folder):
+    """Model peaks over the DC segments of the modulator deck."""
+    x1_peak = r_peak = 0.0
+    for name, level in (("zero", 0.0), ("half", VREF / 2)):
+        run = dict(params)
+        run.update(samples=DC_SAMPLES, amp=0.0, dc=level)
+        _, _, x1, r = model.run(images.tb_model, run, Path(folder) / f"dc_{name}.txt")
+        x1_peak = max(x1_peak, np.max(np.abs(x1)))
+        r_peak = max(r_peak, np.max(np.abs(r)))
+    say("model_x1_dc_peak_v", x1_peak)
+    say("model_r_dc_peak_v", r_peak)
+
+
+# ---------------------------------------------------------------- benches
+def bench_modulator(corner, folder, dbfs, delta):
+    folder = Path(folder)
+    start = time.time()
+    printed, states = transistor_modulator(corner, folder / "transistor")
+    for name, value in printed.items():
+        say(name, value)
+    log(f"transistor modulator in {time.time() - start:.0f} s")
+
+    fitted = fit_blocks(corner, folder)
+    images = model.compile(folder / "model")
     params = model_params(fitted)
 
-    # a bitstream of the model loop with the fitted integrator, one sine period
-    # over the 100 master cycles
-    count = AGREEMENT_SAMPLES + 2
-    record = dict(params)
-    record.update(samples=count, amp=amplitude(dbfs), freq=FS / AGREEMENT_SAMPLES,
-                  phase_deg=0.0, reset_samples=RESET_PHASES)
-    _, bits, _, _ = model.run(images.tb_model, record, Path(folder) / "record.txt")
+    worst = 0.0
+    for name, first in AGREEMENT_STARTS.items():
+        rms, peak = loop_agreement(images, params, states, folder, first)
+        say(f"agreement_{name}_rms_pct", rms)
+        say(f"agreement_{name}_max_pct", peak)
+        worst = max(worst, rms)
+    say("agreement_rms_pct", worst)
 
-    # the input of each sample as tb_model computed it, at the end of its phase
-    t_end = END_OF_FIRST_PHASE + (np.arange(count) + RESET_PHASES) * HALF_PERIOD
-    u = amplitude(dbfs) * np.sin(2 * np.pi * record["freq"] * t_end)
-    d = np.r_[-1.0, 2.0 * bits[:-1] - 1]
-    x1_transistor, _ = integrator_run(corner, Path(folder) / "transistor", u, d)
-
-    # Both start from the transistor x1 after phase 1, past the kick of the
-    # reset switches, and the model then runs phases 2 to 201.
-    start = 2
-    held = u[start - 1:-1]
-    lines = "\n".join(f"{value:.9e} {int(decision > 0)}" for value, decision in zip(held, d[start:]))
-    bits_file = Path(folder) / "bits.txt"
-    bits_file.write_text(lines + "\n")
-    agreement = dict(params)
-    agreement.update(bits_file=bits_file, x1_start=x1_transistor[start - 1])
-    _, x1_model = model.run(images.tb_agreement, agreement, Path(folder) / "agreement.txt")
-    x1_transistor = x1_transistor[start:]
-    if len(x1_model) != AGREEMENT_SAMPLES or len(x1_transistor) != AGREEMENT_SAMPLES:
-        raise RuntimeError(f"model wrote {len(x1_model)} samples, expected {AGREEMENT_SAMPLES}")
-
-    error = x1_model - x1_transistor
-    say("rms_pct", 100 * np.sqrt(np.mean(error ** 2)) / VREF)
-    say("max_pct", 100 * np.max(np.abs(error)) / VREF)
-    say("x1_transistor_peak_v", np.max(np.abs(x1_transistor)))
-    say("x1_model_peak_v", np.max(np.abs(x1_model)))
+    apart_db, noise = sndr_figures(images, params, fitted, corner, folder, dbfs, delta)
+    mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise)
+    dc_swings(images, params, folder)
     report(fitted)
+
+
+def bench_sndr(corner, folder, dbfs, delta):
+    fitted = fit_blocks(corner, folder)
+    images = model.compile(Path(folder) / "model")
+    sndr_figures(images, model_params(fitted), fitted, corner, folder, dbfs, delta)
+    report(fitted)
+
+
+def bench_resonator(corner, folder):
+    """The model's fit of each resonator accumulator."""
+    fitted = fit_resonator(corner, folder)
+    for accumulator, k in (("a", 1), ("b", 2)):
+        say(f"c2_{accumulator}", fitted[f"res_x1_{k}"])
+        say(f"w_{accumulator}", fitted[f"res_x0_{k}"])
+        say(f"hold_{accumulator}", fitted[f"res_hold{k}"])
+    say("fit_rms_mv", 1e3 * fitted["rms_residual"])
+    say("r_limit_v", fitted["r_limit"])
 
 
 def bench_fit(corner, folder):
@@ -453,7 +500,7 @@ def report(fitted):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model benches of becnotch")
-    parser.add_argument("bench", choices=("fit", "sndr", "fold", "agreement"))
+    parser.add_argument("bench", choices=("fit", "modulator", "sndr", "resonator"))
     parser.add_argument("--dbfs", type=float, default=-6.0)
     parser.add_argument("--delta", type=float, default=0.005)
     args = parser.parse_args(argv)
@@ -463,12 +510,12 @@ def main(argv=None):
     start = time.time()
     if args.bench == "fit":
         bench_fit(corner, folder)
+    elif args.bench == "modulator":
+        bench_modulator(corner, folder, args.dbfs, args.delta)
     elif args.bench == "sndr":
         bench_sndr(corner, folder, args.dbfs, args.delta)
-    elif args.bench == "fold":
-        bench_fold(corner, folder, args.dbfs, args.delta)
     else:
-        bench_agreement(corner, folder, args.dbfs)
+        bench_resonator(corner, folder)
     log(f"{args.bench} took {time.time() - start:.0f} s")
     return 0
 
