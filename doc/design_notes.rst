@@ -220,7 +220,11 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    which open loop adds up to 9 mV over 200 phases. Fix: the integrator
    block run holds the trim DAC at code 16, wired as in the top level, and
    both it and the modulator deck start the trim reference settled, as the
-   offset and trim_top benches do.
+   offset and trim_top benches do. The agreement is then 0.05 to 0.20 % at
+   the four corners. The settling reference had also moved the transistor
+   loop itself: with it settled, the continuous x1 peak at tt falls from
+   0.440 to 0.398 V and the zero-input density error at ff_cold from 0.546
+   to 0.010 %FS.
 
 2. Points looked at without a failure
 -------------------------------------
@@ -552,8 +556,8 @@ Every parameter comes from block runs at the corner that the sign-off gives, thr
      - Block run (benches/model/)
      - Fit
    * - p, a_k, b_k, e_k (C1a and C1b apart, input and DAC apart)
-     - integrator.sp: extracted integrator1 after 16 cycles of rst, driven for 128 phases by an input of -2.5 dBFS and the bitstream of the ideal loop
-     - linear least squares, 9 uV rms residual at tt
+     - integrator.sp: extracted integrator1 with the trim DAC at code 16 and its reference started settled, after 16 cycles of rst, driven for 128 phases by an input of -2.5 dBFS and the bitstream of the ideal loop
+     - linear least squares, 8 uV rms residual at tt
    * - x1 limit, slew
      - the same run, then 8 phases of full scale against the DAC
      - plateau within 5 % of the peak (1.14), or the largest output when none is reached; mean slope between 30 % and 70 % of the first overload step (1.18)
@@ -570,8 +574,8 @@ Every parameter comes from block runs at the corner that the sign-off gives, thr
      - ota1.sp: .noise at the OTA gates with the loop closed; one C1 unit of the extracted geometry by .ac
      - white level and flicker coefficient, kT/C of C1 (below)
 
-The fit of a general second-order recursion per phase, rather than of c2 and w alone, lets the model follow a resonator whose accumulators do not alternate as planned. The planted fault c2b_phases_swapped moves the bottom-plate switches of C2b to the wrong phases, so accumulator B takes -c2 x1[n] in place of +c2 x1[n-1]. The fit at tt then gives accumulator B a weight of 0.280 on x1[n] (w - c2, as the slip predicts, against 0.80) and a hold of 0.53 (against 1.00), and the model's SNDR falls to -6.9 dB.
+The fit of a general second-order recursion per phase, rather than of c2 and w alone, lets the model follow a resonator whose accumulators do not alternate as planned. The planted fault c2b_phases_swapped moves the bottom-plate switches of C2b to the wrong phases, so accumulator B takes -c2 x1[n] in place of +c2 x1[n-1]. The fit at tt then gives accumulator B a weight of 0.280 on x1[n] (w - c2, as the slip predicts, against 0.80) and a hold of 0.53 (against 1.00), and the model's SNDR falls to -6.9 dB. The resonator_fit bench runs the same block run and fit and prints c2 and w of each accumulator, and the fault is aimed at its row resonator_c2_b, which takes two to five minutes a corner where the SNDR took the whole model.
 
-The noise terms are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise at the OTA gates with the loop closed is what C1 carries away at the end of its dump, so each sample takes it as input-referred noise. Its white part is the integral of the spectrum above the flicker fit (10 Hz to 10 GHz), which holds the closed-loop bandwidth, and its flicker part keeps its 1/f spectrum and is not shaped. kT/C is 4kT/C1 per sample (sampling and transfer, both sides), with C1 the smallest of the four extracted C1 units at the corner and its wiring capacitance left out, which overstates it. Both enter the model as one seeded sequence. The in-band powers at -6 dBFS are printed by the sndr bench beside the SNDR.
+The noise terms are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise at the OTA gates with the loop closed is what C1 carries away at the end of its dump, so each sample takes it as input-referred noise. Its white part is the integral of the spectrum above the flicker fit (10 Hz to 10 GHz), which holds the closed-loop bandwidth, and its flicker part keeps its 1/f spectrum and is not shaped. kT/C is 4kT/C1 per sample (sampling and transfer, both sides), with C1 the smallest of the four extracted C1 units at the corner and its wiring capacitance left out, which overstates it. Both enter the model as one seeded sequence. The in-band powers at -6 dBFS are printed by the modulator bench beside the SNDR.
 
 The model runs inside the modulator command bench, once a corner, after the transistor deck and the block runs. It runs for 65536 samples at 2109.375 Hz and -6 dBFS with C1a and C1b set 0.5 % above and below their fitted mean, at 12 signal phases, each phase with its own seeded noise record. The sndr row takes the worst phase, and the bench prints the phase-0 figure and the mean of the 12 beside it. Phase 0 runs once more with C1a and C1b matched and the same noise record, and the difference is the mismatch-folding figure, with the conventional double-sampled second-order loop (behavioural, python/becnotch/loop.py) printed beside it. For the agreement figure the model's integrator is driven by the transistor loop's own input and decisions, read at the end of each phase of the deck, for the 200 phases (100 master cycles) of each DC segment. It starts from the transistor x1 before the segment, two phases after release for the zero-input segment (1.13), and the larger rms difference of the two segments, in % of 0.6 V, is judged.

@@ -55,8 +55,8 @@ def plot_spectrum(run, rows, out):
     axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS")
-    axis.set_title(f"model, -6 dBFS at 2109.375 Hz, {corner}, signal phase {phase:.0f} deg: "
-                   f"SNDR {sndr[corner]:.1f} dB")
+    axis.set_title(f"model, -6 dBFS at 2109.375 Hz, {corner}, signal phase {phase:.0f} deg\n"
+                   f"SNDR {sndr[corner]:.1f} dB", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
     fig.tight_layout()
     fig.savefig(out / "sndr_spectrum.png", dpi=110)

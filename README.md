@@ -16,72 +16,72 @@ The loop is a delaying integrator, a double-sampled resonator that also sums the
 
 ## 2. Results
 
-The table below gives each row of the specification and each project row with its figure at every corner. All figures come from the CI run of commit 1ac4e95 (`signoff run signoff/becnotch.toml` on a clean clone), with the first integrator extracted from its layout and every other block from schematic. The later commits change no circuit or model, and the benches that they touch give the same figures. A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
+The table below gives each row of the specification and each project row with its figure at every corner. All figures come from the CI run of commit b3843c9 (`signoff run signoff/becnotch.toml` on a clean clone), with the first integrator extracted from its layout and every other block from schematic. A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, function (density error, %FS) | max 5 | 0.013 | 0.021 | 0.027 | 0.546 |
-| supply_current (uA, judged at tt) | max 1200 | 646 | 605 | 404 | 651 |
-| swing_x1 (peak differential x1, V) | max 0.6 | 0.440 | 0.431 | 0.453 | 0.449 |
-| swing_resonator (peak differential output, V) | max 0.7 | 0.402 | 0.429 | 0.498 | 0.382 |
+| function_tt, function (density error, %FS) | max 5 | 0.014 | 0.022 | 0.029 | 0.010 |
+| supply_current (uA, judged at tt) | max 1200 | 646 | 605 | 404 | 650 |
+| swing_x1 (peak differential x1, V) | max 0.6 | 0.398 | 0.366 | 0.383 | 0.411 |
+| swing_resonator (peak differential output, V) | max 0.7 | 0.404 | 0.436 | 0.482 | 0.325 |
 | decision_errors (count) | max 0 | 0 | 0 | 0 | 0 |
-| cmfb_recovery (mV) | max 50 | 17.3 | 13.6 | 18.6 | 21.0 |
+| cmfb_recovery (mV) | max 50 | 17.3 | 13.6 | 18.6 | 20.9 |
 | resonator_w, resonator_w_large | 0.776 to 0.824 | 0.800, 0.800 | 0.800, 0.800 | 0.800, 0.801 | 0.799, 0.799 |
 | resonator_c2, resonator_c2_large | 0.504 to 0.536 | 0.518, 0.518 | 0.520, 0.520 | 0.521, 0.521 | 0.516, 0.516 |
+| resonator_c2_a, resonator_c2_b (fitted for the model) | 0.504 to 0.536 | 0.519, 0.519 | 0.522, 0.521 | 0.521, 0.521 | 0.517, 0.517 |
+| resonator_w_a, resonator_w_b (fitted for the model) | 0.776 to 0.824 | 0.800, 0.800 | 0.800, 0.800 | 0.801, 0.801 | 0.799, 0.799 |
 | startup (us) | max 20 | 8.76 | 9.35 | 9.22 | 8.33 |
 | phase_margin_integrator (deg) | min 55 | 84.8 | 88.1 | 82.2 | 80.5 |
 | phase_margin_resonator (deg) | min 55 | 78.3 | 79.5 | 77.5 | 76.1 |
-| settling (%) | max 0.2 | 0.134 | 0.150 | 0.130 | 0.133 |
+| settling (%) | max 0.2 | 0.134 | 0.150 | 0.131 | 0.133 |
 | supply_rejection (dB, 30 samples at tt) | min 50 | 59.7 to 63.8 | | | |
 | supply_rejection_stretch (dB, stretch) | min 60 | 59.7 to 63.8, misses in some samples | | | |
 | trim_sign (judged at tt) | min 0.5 | +1 | +1 | +1 | +1 |
 | trim_lsb (mV) | 0.8 to 1.3 | 0.975 | 0.990 | 0.981 | 0.958 |
 | offset_before_trim (mV, 20 samples at tt) | max 12 | 0.02 to 2.61 (signed -2.61 to +1.70) | | | |
-| sndr (model, dB, signal phase 0) | min 74 | 75.66 | 75.45 | 75.88 | 75.40 |
+| offset_systematic (mV, without mismatch) | max 4 | 0.131 | 0.167 | 0.161 | 0.122 |
+| sndr (model, dB, worst of 12 signal phases) | min 74 | 74.22 | 74.53 | 74.26 | 75.29 |
 | sndr_stretch (model, dB, stretch) | min 80 | misses | misses | misses | misses |
-| mismatch_folding (model, dB) | max 3 | 0.69 | 1.11 | 0.61 | 1.36 |
-| model_agreement (%FS rms) | max 3 | 0.134 | 0.096 | 0.045 | 0.481 |
-| model_swing_x1 (model, V) | max 0.6 | 0.389 | 0.390 | 0.390 | 0.389 |
-| model_swing_resonator (model, V) | max 0.7 | 0.357 | 0.361 | 0.353 | 0.365 |
-| offset_after_calibration (model and cal_ctrl, mV, 20 samples at tt) | max 1.5 | 0.023 to 0.723 (signed -0.301 to +0.723) | | | |
+| mismatch_folding (model, dB) | max 3 | 1.34 | 0.11 | 1.49 | 1.05 |
+| model_agreement (%FS rms) | max 3 | 0.182 | 0.199 | 0.065 | 0.054 |
+| model_swing_x1 (model, V) | max 0.6 | 0.300 | 0.300 | 0.300 | 0.285 |
+| model_swing_resonator (model, V) | max 0.7 | 0.338 | 0.329 | 0.321 | 0.294 |
+| offset_after_calibration (model and cal_ctrl, mV, 20 samples at tt) | max 1.5 | 0.023 to 0.902 (signed -0.313 to +0.902) | | | |
 | logic_bench (failures of 142 cases, cal_ctrl RTL around the model) | max 0 | 0 | | | |
 | logic_reset (outputs unknown after reset, RTL and mapped netlist) | max 0 | 0 | | | |
 | logic_slack (worst setup and hold slack of the routed block, ns) | min 0 | 0.126 (hold, fast corner) | | | |
 | logic_violations (routing, antenna, DRC and electrical) | max 0 | 0 | | | |
 
-The model rows come from the command benches sndr, fold and agreement, which simulate the blocks at the corner (integrator1 extracted, the others schematic), fit the real-number model in model/ and run it in Icarus. The sndr row takes C1a and C1b 0.5 % above and below their fitted mean and the circuit noise estimate, at one signal phase, and the bench prints the worst of 12 phases beside it. The noise terms are estimates from .noise at the ota1 gates with the loop closed and from kT/C of the extracted C1 unit, because ngspice has no periodic noise analysis. The table below gives them, in-band at -6 dBFS and referred to the input, with the other figures that the model benches print.
+The swing rows are continuous peaks of the transistor loop, which include the kicks of the top-plate switches (0.15 to 0.19 V). The model rows come from the modulator command bench. At each corner it runs the modulator deck on transistors, the block simulations behind the model (integrator1 extracted with the trim DAC at code 16, the resonator, the comparator and ota1, the others schematic), fits the real-number model in model/ and runs it in Icarus. The sndr row takes C1a and C1b 0.5 % above and below their fitted mean and the circuit noise estimate, and judges the worst of 12 signal phases, each with its own noise record. Its margin at the worst phase is 0.2 dB at tt and ss_cold. mismatch_folding compares signal phase 0 with and without that mismatch on the same noise record, and model_agreement drives the model's integrator with the transistor loop's own input and decisions over each DC segment of 100 master cycles and takes the larger rms difference. The noise terms are estimates from .noise at the ota1 gates with the loop closed and from kT/C of the extracted C1 unit, because ngspice has no periodic noise analysis. The table below gives them, in-band at -6 dBFS and referred to the input, with the other figures that the modulator bench prints.
 
 | Model figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| SNDR, worst of 12 signal phases (dB, phase in deg) | 75.38 (240) | 74.94 (300) | 74.74 (90) | 74.64 (210) |
-| SQNR without circuit noise, phase 0 (dB) | 76.09 | 78.16 | 76.83 | 75.79 |
-| SNDR with C1a and C1b matched (dB) | 76.34 | 76.56 | 76.49 | 76.76 |
+| SNDR, worst of 12 signal phases (dB, phase in deg) | 74.22 (240) | 74.53 (300) | 74.26 (30) | 75.29 (180) |
+| SNDR at signal phase 0, and the mean of the 12 (dB) | 74.98, 75.49 | 75.69, 75.76 | 75.44, 75.77 | 76.13, 75.97 |
+| SQNR without circuit noise, phase 0 (dB) | 75.74 | 75.97 | 76.13 | 77.09 |
+| SNDR with C1a and C1b matched, phase 0 (dB) | 76.33 | 75.80 | 76.93 | 77.18 |
 | conventional second-order loop, SNDR loss at 0.5 % (dB) | 28.2 | 28.2 | 28.2 | 28.2 |
 | kT/C of C1 (V^2 in band) | 1.30e-10 | 1.37e-10 | 0.89e-10 | 1.14e-10 |
 | ota1 white noise (V^2 in band) | 0.60e-10 | 0.67e-10 | 0.44e-10 | 0.49e-10 |
 | ota1 flicker noise (V^2 in band) | 0.47e-10 | 0.51e-10 | 0.39e-10 | 0.39e-10 |
+| agreement over the zero and the half-scale segment (%FS rms) | 0.067, 0.182 | 0.055, 0.199 | 0.065, 0.047 | 0.054, 0.052 |
 | extracted C1 unit (pF) | 1.000 | 1.124 | 1.124 | 0.882 |
-| fitted C1a/C1b difference (%) | 0.008 | 0.002 | 0.006 | 0.044 |
-| ota1 loop crossing (MHz) | 79.3 | 64.1 | 62.6 | 99.6 |
-| x1 and resonator output limits (V) | 1.61, 1.64 | 1.40, 1.40 | 1.49, 1.48 | 1.85, 1.89 |
-| ota1 slew rate, past the feedthrough kick (V/us) | 19.9 | 14.4 | 12.7 | 25.0 |
-| comparator offset and hysteresis (mV, resolved to 0.1 mV) | 0.00, 0.09 | 0.00, 0.09 | 0.00, 0.09 | -0.05, -0.01 |
-| integrator and resonator fit residual (uV rms) | 9, 34 | 8, 78 | 11, 40 | 33, 71 |
+| integrator and resonator fit residual (uV rms) | 8, 34 | 6, 85 | 11, 36 | 29, 71 |
 
-The conventional loop is behavioural and the same at every corner. The model's DC swings (x1 0.389 V at tt) sit 10 to 15 % below the transistor modulator's (0.440 V), and the difference is not traced. A planted fault (C2b's bottom-plate switches on the wrong phases) takes the sndr row to -7.0 to -7.8 dB at the four corners. The model, its fits and the noise estimate are described in doc/design_notes.rst, section 4.
+The conventional loop is behavioural and the same at every corner. Single signal phases move the SNDR by about 1 dB, and one 65536-sample record carries about 0.6 dB of estimator spread, so the figures of one phase move between runs whose fitted parameters differ in the sixth digit. Read at the end of each phase, the transistor x1 at tt peaks at 0.200 V in the zero-input segment and 0.288 V in the half-scale one (rms 0.141 and 0.125 V), and the model on the same DC inputs at 0.200 and 0.300 V (rms 0.141 and 0.128 V). The planted fault c2b_phases_swapped (C2b's bottom-plate switches on the wrong phases) moves the fitted input gain of accumulator B out of its row at every corner. The model, its fits and the noise estimate are described in doc/design_notes.rst, section 4.
 
-The calibration bench takes the input offset of each of the 20 mismatch samples from the offset bench (transistors, extracted integrator, tt), puts it into the model with the trim steps of the trim_top table below at tt, and runs the cal_ctrl RTL's search on it in Icarus. The offsets are -2.61 to +1.70 mV before trim and -0.30 to +0.72 mV after it. The search keeps the largest code whose offset stays at most zero with the half cell on, to within one count of 4096 samples (about 0.3 mV), so the residual lies within about -0.8 to +0.8 mV. doc/calibration.png plots each sample. flow/flow.sh routes cal_ctrl with the stock flow and times the routed block with its parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate. The worst setup slack is 10.01 ns (slow) and 9.97 ns (fast), set by the 10 ns bound on the release of rst_n; every other path (between flops, from bit1 and bit2, to the outputs) has more than 185 ns, read with OpenSTA on the routed block of the same run. The worst hold slack is 0.324 ns (slow) and 0.126 ns (fast). The routed block has no DRC, antenna, slew or capacitance violation. The planted logic fault (each count window closes one cycle early) fails 8 of the 142 cases of logic_bench, all of them offsets on a whole LSB, where the search then keeps one bit too many.
+The calibration bench runs the offset bench (transistors, extracted integrator) for each of the 20 mismatch samples at tt and once without mismatch at every corner, puts the offset into the model with the trim steps of the trim_top table below at tt, and runs the cal_ctrl RTL's search on it in Icarus. The offsets are -2.61 to +1.70 mV before trim and -0.31 to +0.90 mV after it. The search keeps the largest code whose offset stays at most zero with the half cell on, to within the count resolution of one window of 4096 samples (about 0.3 mV), so the residual lies between half an LSB below zero and the half-cell step plus that resolution above it. The sample at -2.10 mV ends at code 19, whose trial with the half cell on left +0.35 mV, and holds +0.90 mV after the half cell is released. doc/calibration.png plots each sample. flow/flow.sh routes cal_ctrl with the stock flow and times the routed block with its parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate. The worst setup slack is 10.01 ns (slow) and 9.97 ns (fast), set by the 10 ns bound on the release of rst_n; every other path (between flops, from bit1 and bit2, to the outputs) has more than 185 ns, read with OpenSTA on the routed block of the same run. The worst hold slack is 0.324 ns (slow) and 0.126 ns (fast). The routed block has no DRC, antenna, slew or capacitance violation. The planted logic fault (each count window closes one cycle early) fails 8 of the 142 cases of logic_bench, all of them offsets on a whole LSB, where the search then keeps one bit too many.
 
 The trim_top bench gives the signed step of every weight through the top level's wiring with cal_short on, in LSB of its own mean. The half cell lowers the density, as the search needs.
 
 | Step (LSB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| weight 1 | 1.062 | 1.067 | 1.073 | 1.015 |
-| weight 2 | 2.019 | 2.040 | 2.034 | 1.971 |
-| weight 4 | 3.992 | 4.013 | 4.014 | 3.994 |
-| weight 8 | 8.014 | 8.009 | 7.995 | 8.006 |
-| weight 16 | 15.913 | 15.871 | 15.885 | 16.015 |
-| half cell | -0.557 | -0.550 | -0.528 | -0.585 |
+| weight 1 | 1.060 | 1.068 | 1.070 | 1.010 |
+| weight 2 | 2.014 | 2.041 | 2.039 | 1.979 |
+| weight 4 | 3.988 | 4.013 | 4.014 | 3.994 |
+| weight 8 | 8.016 | 8.006 | 7.995 | 8.008 |
+| weight 16 | 15.923 | 15.872 | 15.882 | 16.009 |
+| half cell | -0.565 | -0.549 | -0.527 | -0.581 |
 
 The benches also print the figures below, which no row judges. The tail margin is Vds minus Vdsat of the ota1 tail at the operating point of pm_integrator, read from a bench copy of one tail unit. The decision time is taken for the modulator's decision with the smallest input, from the 50% point of the falling phase until the StrongARM outputs are half a supply apart.
 
@@ -89,11 +89,11 @@ The benches also print the figures below, which no row judges. The tail margin i
 |---|---|---|---|---|
 | ota1 tail Vds margin (V) | 0.419 | 0.377 | 0.203 | 0.540 |
 | ota1 GBW (MHz) and DC gain (dB) | 86.4, 76.2 | 66.1, 72.4 | 64.5, 77.3 | 113.0, 78.4 |
-| decision time after the phase edge (ns) | 1.78 | 2.54 | 2.90 | 1.30 |
-| x1 and resonator output common mode (V) | 0.897, 0.901 | 0.896, 0.900 | 0.895, 0.899 | 0.901, 0.901 |
+| decision time after the phase edge (ns) | 1.85 | 2.81 | 3.15 | 1.30 |
+| x1 and resonator output common mode (V) | 0.897, 0.901 | 0.895, 0.900 | 0.894, 0.899 | 0.901, 0.901 |
 | x1 common mode in the settle bench (V) | 0.879 | 0.882 | 0.881 | 0.877 |
 
-The density error at ff_cold comes from the zero-input segment, whose density is 0.0055 there against 0.0001 at the other corners. On the schematic it was 0.009 %FS, so the drawn integrator adds about 3 mV of offset at that corner. The 20 mismatch samples of trim_lsb_mismatch run in `make mc`, outside CI, because trim_top takes 8 to 12 minutes a run. Its last run at tt (extracted integrator, with the cells and layout of this revision) gave an LSB of 0.941 to 1.013 mV over the 20 samples and the nominal run, and a half-cell step of -0.53 to -0.63 LSB. Runs at corner crossings outside the signed-off corners, and a power-up from a supply ramp, are recorded in doc/design_notes.rst.
+The function row reads the density over the last 90 master cycles of each segment, and one decision moves it by 1/90 (1.1 %FS, 6.7 mV at the input), so it resolves no input offset finer than a few mV. The offset without mismatch is given by offset_systematic at every corner. The modulator deck starts the trim reference settled, as the offset and trim_top benches do. Before that, the reference settled from its operating point through the zero-input segment and its residual current drifted with it, which gave the 0.546 %FS at ff_cold of earlier runs (half a decision) and their x1 peaks of 0.43 to 0.45 V. The 20 mismatch samples of trim_lsb_mismatch run in `make mc`, outside CI, because trim_top takes 4 to 5.5 minutes a run. Its last run at tt (extracted integrator, with the cells and layout of this revision, before KLU) gave an LSB of 0.941 to 1.013 mV over the 20 samples and the nominal run, and a half-cell step of -0.53 to -0.63 LSB. Runs at corner crossings outside the signed-off corners, and a power-up from a supply ramp, are recorded in doc/design_notes.rst.
 
 ## 3. Drawn first integrator
 
@@ -103,34 +103,33 @@ The modulator configuration simulates the extracted netlist with the fingers of 
 
 ## 4. Bench run times
 
-The run times below are wall times of each bench run, from the CI run of commit 1ac4e95 on a clean clone, in which the benches of all four corners run side by side on an 8-core machine. Nothing else ran beside it except, in its last ten minutes, a few short crossing benches. The whole CI run took 59 minutes (3535 s), against an aim of 30: 31 minutes for the rows, 25 minutes for the five planted faults (the resonator fault reruns the sndr bench at the four corners one after another) and 3 minutes for the layout and tests. The model benches run their block simulations on one ngspice thread each, one after another.
+The run times below are wall times of each bench run, from the CI run of commit b3843c9 on a clean clone, in which the benches of all four corners run side by side on an 8-core machine, eight at a time. .ci/run prints every run's time and their sum in bench-minutes, faults included. The whole CI run took 38.5 minutes (2312 s), against an aim of 30: 27 minutes for the rows of becnotch, 9 minutes for its five planted faults, 2.5 minutes for integrator1, and under a minute for the layout and tests. The bench time was 190 bench-minutes, against a budget of 130 (157 of spec rows and 29 of faults on becnotch, 5 on integrator1). The CI run before these benches were merged took 279 bench-minutes of spec rows and 63 of faults, and 66 minutes of wall time.
 
-| Bench | Per corner |
-|---|---|
-| modulator (217 master cycles, trtol = 1, extracted integrator) | 20 to 21 min (tt, ss_hot, ss_cold), 25 min (ff_cold) |
-| sndr (block runs, fits, 13 model runs of 65536 samples) | 4.8 to 5.1 min, 9.2 min (ff_cold) |
-| fold (block runs, fits, 2 model runs) | 4.5 to 4.9 min, 8.9 min (ff_cold) |
-| agreement (2 integrator runs, ota1, model) | 4.0 to 4.2 min, 11.7 min (ff_cold) |
-| trim_top | 4.6 to 6.1 min |
-| cmfb_recovery | 2.0 to 2.1 min, 5.0 min (ff_cold) |
-| resonator | 1.2 to 1.4 min |
-| settle | 0.8 to 0.9 min, 1.6 min (ff_cold) |
-| offset | 0.7 min a sample |
-| calibration (offset bench, then the search on the model) | 0.7 to 0.8 min a sample |
-| logic_flow (stock flow to a routed block, timing at two corners) | 2.4 min, one run |
-| logic_bench (142 cases, reset test on RTL and gates) | 0.8 min, one run |
-| psrr | a few seconds a sample |
-| startup, pm_integrator, pm_resonator | a few seconds |
+| Bench | Per corner | Bench-minutes |
+|---|---|---|
+| modulator (deck of 217 master cycles at trtol = 1, then the block runs, the fits and 17 model runs) | deck 15 to 19 min, whole bench 20 to 27 min (ff_cold) | 89.6 |
+| trim_top | 3.9 to 5.7 min | 19.3 |
+| calibration (offset bench, then the search on the model) | 0.6 to 2.0 min a run, 20 samples and 4 corners | 16.9 |
+| resonator_fit (block run behind the model's resonator, fit of each accumulator) | 2.0 to 2.8 min | 8.9 |
+| cmfb_recovery | 1.6 min, 3.2 min (ff_cold) | 8.0 |
+| resonator (step deck) | 1.1 to 1.5 min | 5.2 |
+| settle | 0.7 to 1.6 min | 4.0 |
+| logic_flow, logic_bench | 2.8 min and 0.8 min, one run each | 3.6 |
+| psrr, startup, pm_integrator, pm_resonator | seconds | 1.3 |
+| faults: c2b_phases_swapped (resonator_fit), feedforward_uncrossed (resonator), trim_outputs_swapped (trim_top at tt), count_window_short, startup_pulldown_open | | 14.9, 8.5, 4.6, 0.9, 0.1 |
+| integrator1: settle at three corners | 1.3 to 2.1 min | 4.7 |
+
+The budget is missed mostly by the modulator deck, 67 of the 190 bench-minutes. trtol = 1, which the comparator's decisions need (doc/design_notes.rst, 1.6), nearly doubles its time, and no run has yet shown the decisions right at a looser setting (1.19).
 
 ## 5. Set-up and use
 
 The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, jq, Python 3 with numpy, scipy and pytest (matplotlib for the datasheet plots), and the sign-off tool `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending.
 
-- `make typ` runs the whole modulator at typical, DC inputs at zero and half scale for 100 master cycles each after 16 cycles of rst.
-- `make corners` runs the same bench at every corner.
+- `make typ` runs the modulator deck alone at typical, DC inputs at zero and half scale for 100 master cycles each after 16 cycles of rst. The sign-off runs the same deck inside the modulator command bench, with the model.
+- `make corners` runs the same deck at every corner.
 - `make layout` draws the first integrator and runs DRC, LVS and extraction on it.
-- `make mc` runs the benches whose rows take mismatch samples, at tt, with the 20 samples of the trim DAC through the top level.
-- `make model` runs the block simulations behind the model at one corner (CORNER, default tt) and prints the fitted parameters. Like the model benches, it needs the extracted integrator of `make layout`.
+- `make mc` runs the benches whose rows take mismatch samples (psrr, calibration), at tt, with the 20 samples of the trim DAC through the top level.
+- `make model` runs the block simulations behind the model at one corner (CORNER, default tt) and prints the fitted parameters.
 - `make sndr AMP=-6 DELTA=0.005` runs the model at AMP dBFS and 2109.375 Hz with C1a and C1b DELTA above and below their fitted mean, 65536 samples at 12 signal phases, after the same block simulations.
 - `make cal` runs the start-up calibration bench: the offset of each of the 20 mismatch samples from the offset bench on transistors, then the cal_ctrl search on the model with that offset.
 - `make logic` runs the self-checking bench of cal_ctrl around the model, its reset test on the RTL and on a netlist mapped to sky130_fd_sc_hd, and flow/flow.sh, which routes cal_ctrl with the stock flow and times it at the slow and fast corners with a 5 % derate.
@@ -138,3 +137,5 @@ The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenRO
 - `make crossings` runs each block's shortest bench at five crossings of process, supply, temperature and passives outside the signed-off corners, and writes its table into doc/design_notes.rst. It fails while any figure misses.
 - `make powerup` runs the whole modulator at ss_cold from a supply ramp, with rst driven as the calibration logic will drive it.
 - `make check` runs the tests, `make layout` and `signoff run` on each configuration in signoff/. It is the test command of CI (.ci/run).
+
+Every target that simulates the first integrator (typ, corners, mc, model, sndr, cal, crossings, powerup) first runs `make layout` when the extracted netlist is missing or older than its sources, so each of them works on a fresh clone.
