@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 # PYTHONPATH=python python3 doc/plots.py [build/signoff/becnotch] [doc]
 import csv
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from becnotch import modelbench, spectrum  # noqa: E402
+from becnotch import blocks, modelbench, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FS = 5.12e6
@@ -32,10 +31,10 @@ def columns(path):
 
 
 def figure_of(text, name):
-    found = re.findall(rf"^{name} = (\S+)$", text, re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"{name} printed {len(found)} times")
-    return float(found[0])
+    value = blocks.figures(text).get(name)
+    if value is None:
+        raise RuntimeError(f"{name} not printed")
+    return value
 
 
 # ---------------------------------------------------------------- SNDR spectrum

@@ -16,6 +16,7 @@ PHASE_START = (2e-9, 197.3125e-9)
 RESET_CYCLES = 16
 FIRST_CYCLE = RESET_CYCLES + 1
 SAMPLE_AT = 187e-9
+DECISION_AT = 90e-9
 EDGE = 1e-9
 
 ERROR_WORDS = ("error", "fatal", "timestep too small", "singular matrix", "aborted")

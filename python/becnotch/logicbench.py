@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -42,11 +41,11 @@ def run(command, cwd=None, log=None):
 
 
 def figure(text, name):
-    """The one value printed as 'name = N'; missing or repeated is an error."""
-    found = re.findall(rf"^{name} = (-?\d+)$", text, re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"'{name}' printed {len(found)} times")
-    return int(found[0])
+    """The one whole number printed as 'name = N'; missing, repeated or not whole is an error."""
+    value = blocks.figures(text).get(name)
+    if value is None or value != int(value):
+        raise RuntimeError(f"'{name}' not printed as one whole number")
+    return int(value)
 
 
 def simulate(sources, top, folder, plusargs=(), defines=()):

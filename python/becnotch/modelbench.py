@@ -102,7 +102,7 @@ def integrator_run(corner, folder, u, d, extra_u=(), extra_d=()):
     x1 = blocks.sample(wave, "v(x1p)", t_end) - blocks.sample(wave, "v(x1n)", t_end)
 
     # the decision source must have reached the phases cell as planned
-    q = blocks.sample(wave, "v(q)", blocks.phase_start(n) + 90e-9) > high / 2
+    q = blocks.sample(wave, "v(q)", blocks.phase_start(n) + blocks.DECISION_AT) > high / 2
     if not np.array_equal(q, dd[2:] > 0):
         raise RuntimeError("decision source does not follow the record")
     return x1, wave
@@ -177,7 +177,7 @@ def fit_comparator(corner, folder):
     n = np.arange(first + 1, first + 2 * COMPARATOR_RAMP - 1)
     t_decide = blocks.phase_start(n) + 189e-9
     v = blocks.sample(wave, "v(x2p)", t_decide) - blocks.sample(wave, "v(x2n)", t_decide)
-    bits = blocks.sample(wave, "v(q)", blocks.phase_start(n + 1) + 90e-9) > corner.vddd / 2
+    bits = blocks.sample(wave, "v(q)", blocks.phase_start(n + 1) + blocks.DECISION_AT) > corner.vddd / 2
     up = n < first + COMPARATOR_RAMP
     return fit.fit_comparator(v[up], bits[up].astype(int), v[~up], bits[~up].astype(int))
 
@@ -314,7 +314,6 @@ def conventional_sndr(dbfs, delta):
 # ---------------------------------------------------------------- transistor modulator
 SEGMENT_PHASES = 200
 AGREEMENT_STARTS = {"zero": 2, "half": SEGMENT_PHASES}
-DECISION_AT = 90e-9
 
 
 def transistor_modulator(corner, folder):
@@ -335,7 +334,7 @@ def loop_states(wave, vddd):
     return {
         "u": blocks.sample(wave, "v(inp)", t_end) - blocks.sample(wave, "v(inn)", t_end),
         "x1": blocks.sample(wave, "v(xdut.x1p)", t_end) - blocks.sample(wave, "v(xdut.x1n)", t_end),
-        "d": np.where(blocks.sample(wave, "v(xdut.q)", blocks.phase_start(n) + DECISION_AT)
+        "d": np.where(blocks.sample(wave, "v(xdut.q)", blocks.phase_start(n) + blocks.DECISION_AT)
                       > vddd / 2, 1.0, -1.0),
     }
 
@@ -365,11 +364,9 @@ def sndr_figures(images, params, fitted, corner, folder, dbfs, delta):
     level = amplitude(dbfs)
     apart = with_mismatch(params, delta)
     signal = level ** 2 / 2
-    noises = []
-    for index in range(PHASES):
-        path, inband = noise_file(fitted, corner, folder, seed=NOISE_SEED + index)
-        noises.append(path)
-    for term, power in inband.items():
+    records = [noise_file(fitted, corner, folder, seed=NOISE_SEED + index) for index in range(PHASES)]
+    noises = [path for path, _ in records]
+    for term, power in records[0][1].items():
         say(f"noise_{term}_v2", power)
         say(f"noise_{term}_alone_db", 10 * np.log10(signal / power))
 
