@@ -19,6 +19,7 @@ module integrator1_model #(
     real dac_gain  [1:2];
     real x1_offset [1:2];
     real x1_pole, vref, gbw_hz, beta, slew, t_settle, x1_limit;
+    real x1_a2, x1_a3, in_a2, in_a3;
 
     function automatic real real_arg(input string name, input real fallback);
         string text, tail;
@@ -44,6 +45,10 @@ module integrator1_model #(
         slew         = real_arg("slew",       100e6);
         t_settle     = real_arg("t_settle",   185e-9);
         x1_limit     = real_arg("x1_limit",   1.5);
+        x1_a2        = real_arg("x1_a2",      0.0);
+        x1_a3        = real_arg("x1_a3",      0.0);
+        in_a2        = real_arg("in_a2",      0.0);
+        in_a3        = real_arg("in_a3",      0.0);
         if (gbw_hz <= 0.0 || beta <= 0.0 || slew <= 0.0 || t_settle < 0.0 || x1_limit <= 0.0)
             $fatal(1, "integrator1_model: gbw_hz, beta, slew and x1_limit must be positive");
     end
@@ -57,8 +62,11 @@ module integrator1_model #(
             return;
         end
 
+        // distortion fitted on the extracted integrator over its output range
         target = x1_pole * x1 + in_gain[k] * u_held - dac_gain[k] * vref * (d ? 1.0 : -1.0)
-                 + x1_offset[k];
+                 + x1_offset[k]
+                 + x1_a2 * x1 * x1 + x1_a3 * x1 * x1 * x1
+                 + in_a2 * u_held * u_held + in_a3 * u_held * u_held * u_held;
         delta  = target - x1;
         tau    = 1.0 / (2.0 * 3.141592653589793 * gbw_hz * beta);
         size   = delta < 0.0 ? -delta : delta;

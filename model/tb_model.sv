@@ -23,6 +23,7 @@ module tb_model;
     real   phase_deg     = 0.0;
     real   dc            = 0.0;
     string noise_file    = "";
+    string input_file    = "";
     string out_file      = "";
 
     function automatic real real_arg(input string name, input real fallback);
@@ -72,33 +73,35 @@ module tb_model;
         .r         (r)
     );
 
-    // ---------------------------------------------------------------- noise file
+    // ---------------------------------------------------------------- sample files
+    // one value a phase after reset, for the input noise or for the input itself
     real noise [];
+    real input_values [];
 
-    task automatic read_noise();
+    task automatic read_values(input string path, inout real values []);
         int    fd, count, line_number;
         string line;
         real   value;
         string tail;
 
-        noise = new[samples];
-        fd = $fopen(noise_file, "r");
+        values = new[samples];
+        fd = $fopen(path, "r");
         if (fd == 0)
-            $fatal(1, "tb_model: cannot open noise_file %s", noise_file);
+            $fatal(1, "tb_model: cannot open %s", path);
         line_number = 0;
         count = 0;
         while (count < samples && $fgets(line, fd)) begin
             line_number++;
             if ($sscanf(line, "%f%s", value, tail) == 1 && value - value == 0.0) begin
-                noise[count] = value;
+                values[count] = value;
                 count++;
             end else if ($sscanf(line, "%s", tail) == 1) begin
-                $fatal(1, "tb_model: %s line %0d is not a number", noise_file, line_number);
+                $fatal(1, "tb_model: %s line %0d is not a number", path, line_number);
             end
         end
         $fclose(fd);
         if (count < samples)
-            $fatal(1, "tb_model: %s holds %0d values for %0d samples", noise_file, count, samples);
+            $fatal(1, "tb_model: %s holds %0d values for %0d samples", path, count, samples);
     endtask
 
     // ---------------------------------------------------------------- run
@@ -127,7 +130,9 @@ module tb_model;
         if (!$value$plusargs("out_file=%s", out_file) || out_file == "")
             $fatal(1, "tb_model: +out_file is required");
         if ($value$plusargs("noise_file=%s", noise_file))
-            read_noise();
+            read_values(noise_file, noise);
+        if ($value$plusargs("input_file=%s", input_file))
+            read_values(input_file, input_values);
 
         cal_short = cal_short_arg[0];
         trim      = trim_arg[4:0];
@@ -150,6 +155,8 @@ module tb_model;
             // moves every phi2 edge by half a picosecond
             t_end  = (PHI1_RISE + PHASE_HIGH + phase * PERIOD / 2.0) * 1e-9;
             vin    = dc + amp * $sin(2.0 * PI * freq * t_end + phase_deg * PI / 180.0);
+            if (input_values.size() > 0)
+                vin = phase >= reset_samples ? input_values[phase - reset_samples] : 0.0;
             vnoise = (noise.size() > 0 && phase >= reset_samples) ? noise[phase - reset_samples] : 0.0;
             rst    = phase < reset_samples;
 

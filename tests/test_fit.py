@@ -50,20 +50,39 @@ def alternating(first, n):
 # ------------------------------------------------------------------------------
 # First integrator
 # ------------------------------------------------------------------------------
-def integrator_record(first, n=3000, noise=1e-6, seed=1):
+DISTORTION = {"x1_a2": 2e-3, "x1_a3": -5e-3, "in_a2": 1e-3, "in_a3": -4e-3}
+
+
+def integrator_record(first, n=3000, noise=1e-6, seed=1, distortion=None):
     rng = np.random.default_rng(seed)
     parity = alternating(first, n)
     u = rng.uniform(-0.3, 0.3, n)
     x1 = np.zeros(n)
     d = np.ones(n)
     p = INTEGRATOR
+    q = distortion or dict.fromkeys(DISTORTION, 0.0)
     for k in range(1, n):
         d[k] = 1.0 if x1[k - 1] >= 0 else -1.0
         phase = parity[k]
         x1[k] = (p["x1_pole"] * x1[k - 1] + p[f"in_gain{phase}"] * u[k - 1]
                  - p[f"dac_gain{phase}"] * VREF * d[k] + p[f"x1_offset{phase}"]
+                 + q["x1_a2"] * x1[k - 1] ** 2 + q["x1_a3"] * x1[k - 1] ** 3
+                 + q["in_a2"] * u[k - 1] ** 2 + q["in_a3"] * u[k - 1] ** 3
                  + rng.normal(0.0, noise))
     return x1, u, d, parity
+
+
+def test_integrator_recovers_distortion():
+    result = fit_integrator(*integrator_record(1, distortion=DISTORTION), distortion=True)
+    for name, value in {**INTEGRATOR, **DISTORTION}.items():
+        assert result[name] == pytest.approx(value, abs=1e-4), name
+    assert result["rms_residual"] == pytest.approx(1e-6, rel=0.2)
+
+
+def test_integrator_without_distortion_fits_zero_terms():
+    result = fit_integrator(*integrator_record(2), distortion=True)
+    for name in DISTORTION:
+        assert abs(result[name]) < 1e-4, name
 
 
 @pytest.mark.parametrize("first", [1, 2])

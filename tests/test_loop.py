@@ -4,13 +4,19 @@
 import numpy as np
 import pytest
 
-from becnotch.loop import ntf_denominator, simulate, simulate_conventional, sqnr_db
+from becnotch.loop import ntf_denominator, out_of_band_gain, simulate, simulate_conventional, sqnr_db
 
 
 def test_denominator_matches_placed_ntf():
     # kr = 0.5 scales c2 and w, the comparator sees only the sign
     coefficients = ntf_denominator(1 / 3, 2 * 0.52, 2 * 0.80)
     assert coefficients == pytest.approx([1, -0.4674, -0.6535, 0.4674], abs=2e-3)
+
+
+def test_placed_ntf_out_of_band_gain():
+    assert out_of_band_gain(1 / 3, 2 * 0.52, 2 * 0.80) == pytest.approx(1.50, abs=1e-3)
+    assert out_of_band_gain(1 / 3, 2 * 0.503, 2 * 0.74) == pytest.approx(1.50, abs=1e-3)
+    assert out_of_band_gain(1 / 3, 2 * 0.56, 2 * 0.80) > 1.52
 
 
 def test_dc_density_follows_input():

@@ -133,16 +133,39 @@ def test_loop_states_read_each_phase_end_and_decision():
     x1 = np.where(phase >= 0, 0.001 * phase, 0.0)
     q = np.where((phase >= 0) & (phase % 3 == 0), 1.8, 0.0)
     wave = {"time": time, "v(inp)": np.full(len(time), 1.05), "v(inn)": np.full(len(time), 0.75),
-            "v(xdut.x1p)": 0.9 + x1 / 2, "v(xdut.x1n)": 0.9 - x1 / 2, "v(xdut.q)": q}
+            "v(xdut.x1p)": 0.9 + x1 / 2, "v(xdut.x1n)": 0.9 - x1 / 2,
+            "v(xdut.x2p)": 0.9 - x1, "v(xdut.x2n)": 0.9 + x1, "v(xdut.q)": q}
     states = modelbench.loop_states(wave, 1.8)
     assert states["u"] == pytest.approx(np.full(400, 0.3))
     assert states["x1"][[0, 7, 399]] == pytest.approx([0.0, 0.007, 0.399], abs=1e-5)
+    assert states["r"][[0, 7, 399]] == pytest.approx([0.0, -0.014, -0.798], abs=1e-5)
     assert list(states["d"][:4]) == [1.0, -1.0, -1.0, 1.0]
 
 
 def test_loop_states_reject_a_short_record():
     time = np.linspace(0, 40e-6, 100)
-    wave = {name: np.zeros(100) for name in ("v(inp)", "v(inn)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.q)")}
+    names = ("v(inp)", "v(inn)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.q)")
+    wave = {name: np.zeros(100) for name in names}
     wave["time"] = time
     with pytest.raises(RuntimeError):
         modelbench.loop_states(wave, 1.8)
+
+
+# ---------------------------------------------------------------- noise budget
+def test_resonator_noise_is_shaped_by_both_stages():
+    fitted = {"resonator": {"res_x0_1": 0.80, "res_x0_2": 0.80, "res_x1_1": 0.52, "res_x1_2": 0.52},
+              "integrator": {"in_gain1": 1 / 3, "in_gain2": 1 / 3}}
+    term = modelbench.after_resonator(1e-6, fitted)
+    assert term["flicker_k"] == 0.0
+    # through the feed-forward gain alone the in-band power would be
+    # (2 pi B / fs)^2 / 3 of the band's share, times (1 / (w c1))^2
+    share = 1e-6 / (modelbench.FS / 2) * modelbench.BAND
+    bound = share * (2 * np.pi * modelbench.BAND / modelbench.FS) ** 2 / 3 * (3 / 0.80) ** 2
+    assert 0 < modelbench.inband(term) < 0.1 * bound
+
+
+def test_inband_power_of_white_and_flicker():
+    white = modelbench.inband({"white_var": 2.56e-4, "flicker_k": 0.0})
+    assert white == pytest.approx(2.56e-4 * 20e3 / 2.56e6)
+    flicker = modelbench.inband({"white_var": 0.0, "flicker_k": 1.0})
+    assert flicker == pytest.approx(np.log(20e3 / (5.12e6 / 65536)))

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* ota1.sp -- first OTA loop gain and summing-node noise, frozen in phase 1
+* ota1.sp -- first OTA loop gain and C1 unit, frozen in phase 1
 * ------------------------------------------------------------------------------
 * Body of a command-bench deck. becnotch.modelbench puts the corner header and
 * the cells in front of it. The circuit is the loop of the phase-margin bench.
@@ -66,13 +66,6 @@ rcm    cmref cmfb  1G
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* Noise at the OTA gates with the loop closed, which is what C1 carries away
-* at the end of its dump. The injection source is a short in .noise. It runs
-* first, because after the ac sweep its operating point did not converge.
-noise v(gp, gn) vip dec 20 10 1e10
-setplot noise1
-wrdata ota1_noise.txt onoise_spectrum
 
 op
 let vocm  = 0.5*(v(outp) + v(outn))

@@ -69,12 +69,14 @@ def _split(column, parity):
 # ------------------------------------------------------------------------------
 # First integrator
 # ------------------------------------------------------------------------------
-def fit_integrator(x1, u, d, parity, vref=0.6):
+def fit_integrator(x1, u, d, parity, vref=0.6, distortion=False):
     """Pole, input and DAC gains and offsets of the first integrator.
 
     For n >= 1 the fitted model is
     x1[n] = x1_pole*x1[n-1] + in_gain_k*u[n-1] - dac_gain_k*vref*d[n] + x1_offset_k
     with k = parity[n] and d the +1/-1 decision in force during phase n.
+    With distortion, the terms x1_a2*x1[n-1]^2 + x1_a3*x1[n-1]^3
+    + in_a2*u[n-1]^2 + in_a3*u[n-1]^3 are fitted with them.
     """
     x1 = _record(x1, "x1")
     u = _record(u, "u")
@@ -91,6 +93,9 @@ def fit_integrator(x1, u, d, parity, vref=0.6):
     columns += _split(np.ones(len(now)), now)
     names = ["x1_pole", "in_gain1", "in_gain2", "dac_gain1", "dac_gain2",
              "x1_offset1", "x1_offset2"]
+    if distortion:
+        columns += [x1[:-1] ** 2, x1[:-1] ** 3, u[:-1] ** 2, u[:-1] ** 3]
+        names += ["x1_a2", "x1_a3", "in_a2", "in_a3"]
     return _least_squares(columns, x1[1:], names)
 
 

@@ -9,6 +9,13 @@ def ntf_denominator(c1, c2, w):
     return np.array([1.0, c1 * w - 1.0, c1 * c2 - 1.0, 1.0 - c1 * w])
 
 
+def out_of_band_gain(c1, c2, w, points=4001):
+    """Largest |NTF| on the unit circle, NTF = (z - 1)^2 (z + 1) / P(z)."""
+    z = np.exp(1j * np.linspace(0.0, np.pi, points))
+    ntf = (z - 1) ** 2 * (z + 1) / np.polyval(ntf_denominator(c1, c2, w), z)
+    return float(np.max(np.abs(ntf)))
+
+
 def simulate(u, c1=1 / 3, c2=0.52, w=0.80, mismatch=0.0):
     """Delaying integrator, double-sampled resonator, 1-bit quantiser.
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from becnotch import blocks, fit, model, spectrum
+from becnotch import blocks, fit, model, noise, spectrum
 from becnotch.loop import simulate_conventional
 
 FS = 5.12e6
@@ -19,12 +19,12 @@ TONE_BIN = 27
 BAND_BINS = 256
 PHASES = 12
 NOISE_SEED = 20261223
+BAND = 20e3
 
 INTEGRATOR_SAMPLES = 128
 OVERLOAD_SAMPLES = 8
 RESONATOR_SAMPLES = 80
 RESONATOR_OVERLOAD = 24
-DC_SAMPLES = 200
 LIMIT_TOLERANCE = 0.05
 LOOP_FIT_FROM = 100.0
 
@@ -118,7 +118,8 @@ def fit_integrator(corner, folder):
     # before phase 0, and it is still settling when phase 0 begins. The fit
     # starts from x1 after phase 0.
     count = INTEGRATOR_SAMPLES
-    result = fit.fit_integrator(x1[:count], u, d, blocks.parity(np.arange(count)), vref=VREF)
+    result = fit.fit_integrator(x1[:count], u, d, blocks.parity(np.arange(count)), vref=VREF,
+                                distortion=True)
 
     # Full-scale input against the DAC drives x1 into the output limit. The
     # first of those phases is a 0.4 V step, whose middle gives the slew rate.
@@ -218,31 +219,35 @@ def fit_ota1(corner, folder):
     gain = loop["tvr"][keep] + 1j * loop["tvi"][keep]
     result = fit.fit_loop_gain(loop["frequency"][keep], gain)
 
-    noise = blocks.read_wrdata(Path(folder) / "ota1_noise.txt")
-    f = noise["frequency"]
-    psd = noise["onoise_spectrum"] ** 2
-    terms = fit.fit_noise(f, psd)
-    total = fit.noise_power(f, psd)
-    flicker_total = terms["flicker_k"] * np.log(f[-1] / f[0])
-    result["noise_white_var"] = max(total - flicker_total, 0.0)
-    result["noise_flicker_k"] = terms["flicker_k"]
-    result["noise_white_psd"] = terms["white"]
-
     cap = blocks.read_wrdata(Path(folder) / "c1.txt", min_rows=1)
     result["c1_farad"] = float(np.abs(cap["ic1i"][0]) / (2 * np.pi * 1e6))
     return result
 
 
 # ---------------------------------------------------------------- all blocks
-def fit_blocks(corner, folder, parts=("integrator", "resonator", "comparator", "ota1")):
+def fit_noise(corner, folder, fitted):
+    return noise.noise_terms(corner, folder, fitted["ota1"]["c1_farad"])
+
+
+def flat(result, prefix=""):
+    """name, value pairs of a nested result, for the log"""
+    for key, value in result.items():
+        if isinstance(value, dict):
+            yield from flat(value, f"{prefix}{key} ")
+        else:
+            yield f"{prefix}{key}", value
+
+
+def fit_blocks(corner, folder, parts=("integrator", "resonator", "comparator", "ota1", "noise")):
     steps = {"integrator": fit_integrator, "resonator": fit_resonator,
-             "comparator": fit_comparator, "ota1": fit_ota1}
+             "comparator": fit_comparator, "ota1": fit_ota1,
+             "noise": lambda corner, folder: fit_noise(corner, folder, fitted)}
     fitted = {}
     for part in parts:
         start = time.time()
         fitted[part] = steps[part](corner, Path(folder) / part)
         log(f"{part} fitted in {time.time() - start:.0f} s: "
-            + ", ".join(f"{key} {value:.6g}" for key, value in fitted[part].items()))
+            + ", ".join(f"{key} {value:.6g}" for key, value in flat(fitted[part])))
     return fitted
 
 
@@ -250,7 +255,7 @@ def model_params(fitted):
     integrator = fitted["integrator"]
     params = {key: integrator[key] for key in
               ("in_gain1", "in_gain2", "dac_gain1", "dac_gain2", "x1_offset1", "x1_offset2",
-               "x1_pole", "x1_limit", "slew")}
+               "x1_pole", "x1_limit", "slew", "x1_a2", "x1_a3", "in_a2", "in_a3")}
     params["vref"] = VREF
     if "ota1" in fitted:
         # the measured loop gain already holds the feedback factor
@@ -274,28 +279,74 @@ def with_mismatch(params, delta):
     return changed
 
 
-def noise_file(fitted, corner, folder, seed=NOISE_SEED, samples=RECORD):
-    """Input-referred circuit noise of each sample, an estimate from .noise and kT/C."""
-    ota = fitted["ota1"]
-    ktc = fit.ktc_variance(ota["c1_farad"], corner.temp)
-    white = ota["noise_white_var"] + ktc
-    sequence = fit.noise_sequence(samples, FS, white, ota["noise_flicker_k"], seed)
+def inband(term):
+    return term["white_var"] / (FS / 2) * BAND + term["flicker_k"] * np.log(BAND / (FS / RECORD))
+
+
+def after_resonator(variance, fitted, points=2000):
+    """White noise per sample at the resonator output, referred to the input.
+
+    It is taken back to x1 through the resonator, r = (w + c2 z^-1/(1 - z^-2)) x1,
+    then through the first integrator, x1 = in_gain z^-1/(1 - z^-1) u. Its
+    in-band power enters the model as white input noise.
+    """
+    resonator = fitted["resonator"]
+    w = 0.5 * (resonator["res_x0_1"] + resonator["res_x0_2"])
+    c2 = 0.5 * (resonator["res_x1_1"] + resonator["res_x1_2"])
+    c1 = 0.5 * (fitted["integrator"]["in_gain1"] + fitted["integrator"]["in_gain2"])
+    f = np.linspace(BAND / points, BAND, points)
+    z = np.exp(2j * np.pi * f / FS)
+    gain = np.abs(c1 / (z - 1) * (w + c2 * z / (z ** 2 - 1))) ** 2
+    power = fit.noise_power(f, variance / (FS / 2) / gain)
+    return {"white_var": power * (FS / 2) / BAND, "flicker_k": 0.0}
+
+
+def resonator_noise(fitted, corner):
+    """White noise variance per sample at the resonator output.
+
+    ota2 at its gates reaches the output with the noise gain of the
+    integrating phase, and C2 and Cw leave 4kT/C of their charge on CR,
+    a unit of the same size as C1.
+    """
+    resonator = fitted["resonator"]
+    gain = 0.5 * (resonator["res_x0_1"] + resonator["res_x0_2"]
+                  + resonator["res_x1_1"] + resonator["res_x1_2"])
+    ota2 = fitted["noise"]["ota2"]["white_var"] * (1 + gain) ** 2
+    return ota2 + fit.ktc_variance(fitted["ota1"]["c1_farad"], corner.temp) * gain
+
+
+def noise_budget(fitted, corner):
+    """Input-referred circuit noise terms, each a white variance per sample and a flicker k."""
+    terms = fitted["noise"]
+    c1_farad = fitted["ota1"]["c1_farad"]
+    return {
+        "ktc":          {"white_var": fit.ktc_variance(c1_farad, corner.temp), "flicker_k": 0.0},
+        "ota1_white":   {"white_var": terms["integrator"]["white_var"], "flicker_k": 0.0},
+        "ota1_flicker": {"white_var": 0.0, "flicker_k": terms["integrator"]["flicker_k"]},
+        "trim":         terms["trim"],
+        "bias":         terms["bias"],
+        "reference":    terms["reference"],
+        "resonator":    after_resonator(resonator_noise(fitted, corner), fitted),
+        "comparator":   after_resonator(terms["comparator"]["sigma2"], fitted),
+    }
+
+
+def noise_file(budget, folder, seed=NOISE_SEED, samples=RECORD):
+    """Seeded input noise of the whole budget, one value a sample."""
+    white = sum(term["white_var"] for term in budget.values())
+    flicker = sum(term["flicker_k"] for term in budget.values())
+    sequence = fit.noise_sequence(samples, FS, white, flicker, seed)
     path = Path(folder) / f"noise_{seed}.txt"
     np.savetxt(path, sequence, fmt="%.9e")
-
-    band = 20e3
-    inband = {"ktc": ktc / (FS / 2) * band,
-              "ota1_white": ota["noise_white_var"] / (FS / 2) * band,
-              "ota1_flicker": ota["noise_flicker_k"] * np.log(band / (FS / RECORD))}
-    return path, inband
+    return path
 
 
 # ---------------------------------------------------------------- model runs
-def model_sndr(images, params, folder, name, amp, phase_deg, noise=None):
+def model_sndr(images, params, folder, name, amp, phase_deg, noise_path=None):
     run = dict(params)
     run.update(samples=RECORD, amp=amp, freq=TONE_BIN * FS / RECORD, phase_deg=phase_deg)
-    if noise is not None:
-        run["noise_file"] = noise
+    if noise_path is not None:
+        run["noise_file"] = noise_path
     _, bits, x1, r = model.run(images.tb_model, run, Path(folder) / f"{name}.txt")
     return spectrum.sndr_db(bits, TONE_BIN, BAND_BINS), np.max(np.abs(x1)), np.max(np.abs(r))
 
@@ -312,8 +363,18 @@ def conventional_sndr(dbfs, delta):
 
 
 # ---------------------------------------------------------------- transistor modulator
+# model record timing, as in tb_model
+RESET_SAMPLES = 32
+PERIOD = 390.625e-9
+PHASE_END = 190.3e-9
+
 SEGMENT_PHASES = 200
+SEGMENTS = {"zero": 0, "half": SEGMENT_PHASES}
 AGREEMENT_STARTS = {"zero": 2, "half": SEGMENT_PHASES}
+
+# the latch edge, 1 ns into the fall of the phase, where the decision check
+# of the modulator deck also reads the comparator input
+LATCH_AT = 190.3e-9
 
 
 def transistor_modulator(corner, folder):
@@ -326,14 +387,17 @@ def transistor_modulator(corner, folder):
 
 
 def loop_states(wave, vddd):
-    """Input and x1 at the end of each phase after reset, and the decision in force in it."""
+    """Each phase after reset: the input and x1 at its end, the resonator
+    output at the latch edge and the decision in force in it."""
     n = np.arange(2 * SEGMENT_PHASES)
-    if wave["time"][-1] < blocks.phase_start(n[-1]) + blocks.SAMPLE_AT:
+    if wave["time"][-1] < blocks.phase_start(n[-1]) + LATCH_AT:
         raise RuntimeError("the modulator record ends before its last phase")
     t_end = blocks.phase_start(n) + blocks.SAMPLE_AT
+    t_latch = blocks.phase_start(n) + LATCH_AT
     return {
         "u": blocks.sample(wave, "v(inp)", t_end) - blocks.sample(wave, "v(inn)", t_end),
         "x1": blocks.sample(wave, "v(xdut.x1p)", t_end) - blocks.sample(wave, "v(xdut.x1n)", t_end),
+        "r": blocks.sample(wave, "v(xdut.x2p)", t_latch) - blocks.sample(wave, "v(xdut.x2n)", t_latch),
         "d": np.where(blocks.sample(wave, "v(xdut.q)", blocks.phase_start(n) + blocks.DECISION_AT)
                       > vddd / 2, 1.0, -1.0),
     }
@@ -359,16 +423,20 @@ def loop_agreement(images, params, states, folder, start):
 
 # ---------------------------------------------------------------- model figures
 def sndr_figures(images, params, fitted, corner, folder, dbfs, delta):
-    """SNDR at every signal phase, each with its own noise record, and the
-    figures around it."""
+    """SNDR at every signal phase, each with its own noise record, the budget
+    term by term and the figures around it."""
     level = amplitude(dbfs)
     apart = with_mismatch(params, delta)
     signal = level ** 2 / 2
-    records = [noise_file(fitted, corner, folder, seed=NOISE_SEED + index) for index in range(PHASES)]
-    noises = [path for path, _ in records]
-    for term, power in records[0][1].items():
+    budget = noise_budget(fitted, corner)
+    noises = [noise_file(budget, folder, seed=NOISE_SEED + index) for index in range(PHASES)]
+    circuit = 0.0
+    for term, values in budget.items():
+        power = inband(values)
+        circuit += power
         say(f"noise_{term}_v2", power)
         say(f"noise_{term}_alone_db", 10 * np.log10(signal / power))
+    say("noise_total_v2", circuit)
 
     results = []
     for index in range(PHASES):
@@ -384,17 +452,55 @@ def sndr_figures(images, params, fitted, corner, folder, dbfs, delta):
     say("sndr_mean_db", np.mean([row[0] for row in results]))
     say("model_x1_peak_v", max(row[2] for row in results))
     say("model_r_peak_v", max(row[3] for row in results))
+    distortion = distortion_figures(apart, folder, "phase0", level, 0.0)
 
+    # without noise the same record gives the quantisation term
     quiet, _, _ = model_sndr(images, apart, folder, "quiet", level, 0.0)
+    quantisation = signal / 10 ** (quiet / 10)
     say("sqnr_db", quiet)
+    say("quantisation_v2", quantisation)
+    total = quantisation + circuit + distortion
+    say("budget_total_v2", total)
+    say("budget_sndr_db", 10 * np.log10(signal / total))
     return results[0][0], noises[0]
 
 
-def mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise):
+def distortion_figures(params, folder, name, level, phase_deg):
+    """Input-referred distortion of the first integrator in one model record:
+    its in-band power and its second and third harmonics against the tone."""
+    _, _, x1, _ = model.read_output(Path(folder) / f"{name}.txt")
+    k = np.arange(len(x1)) + RESET_SAMPLES
+    t_end = PHASE_END + k * PERIOD / 2
+    u = level * np.sin(2 * np.pi * TONE_BIN * FS / RECORD * t_end + np.radians(phase_deg))
+
+    # x1 after phase n took x1 and u of phase n - 1
+    x1_before = np.r_[0.0, x1[:-1]]
+    u_before = np.r_[0.0, u[:-1]]
+    gain = 0.5 * (params["in_gain1"] + params["in_gain2"])
+    error = (params["x1_a2"] * x1_before ** 2 + params["x1_a3"] * x1_before ** 3
+             + params["in_a2"] * u_before ** 2 + params["in_a3"] * u_before ** 3) / gain
+
+    window = np.hanning(len(u))
+    tone = np.abs(np.fft.rfft(u * window)) ** 2
+    spread = np.abs(np.fft.rfft(error * window)) ** 2
+    signal = tone[TONE_BIN - 3:TONE_BIN + 4].sum()
+
+    def harmonic(order):
+        centre = order * TONE_BIN
+        return spread[centre - 3:centre + 4].sum() / signal
+
+    inband = spread[3:BAND_BINS + 1].sum() / signal * level ** 2 / 2
+    say("distortion_v2", inband)
+    say("distortion_hd2_db", 10 * np.log10(harmonic(2)))
+    say("distortion_hd3_db", 10 * np.log10(harmonic(3)))
+    return inband
+
+
+def mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise_record):
     """SNDR loss with C1a and C1b apart, at signal phase 0 and the same noise
     record; the conventional loop beside it."""
     matched, _, _ = model_sndr(images, with_mismatch(params, 0.0), folder, "matched",
-                               amplitude(dbfs), 0.0, noise)
+                               amplitude(dbfs), 0.0, noise_record)
     say("sndr_matched_db", matched)
     say("sndr_drop_db", matched - apart_db)
 
@@ -405,17 +511,35 @@ def mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise):
     say("conventional_drop_db", plain - folded)
 
 
-def dc_swings(images, params, folder):
-    """Model peaks over the DC segments of the modulator deck."""
-    x1_peak = r_peak = 0.0
-    for name, level in (("zero", 0.0), ("half", VREF / 2)):
-        run = dict(params)
-        run.update(samples=DC_SAMPLES, amp=0.0, dc=level)
-        _, _, x1, r = model.run(images.tb_model, run, Path(folder) / f"dc_{name}.txt")
-        x1_peak = max(x1_peak, np.max(np.abs(x1)))
-        r_peak = max(r_peak, np.max(np.abs(r)))
-    say("model_x1_dc_peak_v", x1_peak)
-    say("model_r_dc_peak_v", r_peak)
+def closed_loop(images, params, states, folder):
+    """The model's closed loop on the transistor loop's own input, from reset,
+    against the transistor states sampled where the next stage takes them."""
+    count = 2 * SEGMENT_PHASES
+    inputs = Path(folder) / "closed_loop_input.txt"
+    np.savetxt(inputs, states["u"], fmt="%.9e")
+    run = dict(params)
+    run.update(samples=count, amp=0.0, input_file=inputs)
+    _, _, x1, r = model.run(images.tb_model, run, Path(folder) / "closed_loop.txt")
+    if len(x1) != count:
+        raise RuntimeError(f"model wrote {len(x1)} samples, expected {count}")
+    modelled = {"x1": x1, "r": r}
+
+    worst = 0.0
+    for name, first in SEGMENTS.items():
+        part = slice(first, first + SEGMENT_PHASES)
+        for state in ("x1", "r"):
+            seen = states[state][part]
+            fitted = modelled[state][part]
+            rms_seen = np.sqrt(np.mean(seen ** 2))
+            rms_model = np.sqrt(np.mean(fitted ** 2))
+            say(f"{state}_sampled_{name}_peak_v", np.max(np.abs(seen)))
+            say(f"{state}_sampled_{name}_rms_v", rms_seen)
+            say(f"model_{state}_{name}_peak_v", np.max(np.abs(fitted)))
+            say(f"model_{state}_{name}_rms_v", rms_model)
+            worst = max(worst, 100 * abs(rms_model / rms_seen - 1))
+    say("loop_agreement_pct", worst)
+    say("model_x1_dc_peak_v", np.max(np.abs(x1)))
+    say("model_r_dc_peak_v", np.max(np.abs(r)))
 
 
 # ---------------------------------------------------------------- benches
@@ -439,10 +563,12 @@ def bench_modulator(corner, folder, dbfs, delta):
         worst = max(worst, rms)
     say("agreement_rms_pct", worst)
 
-    apart_db, noise = sndr_figures(images, params, fitted, corner, folder, dbfs, delta)
-    mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise)
-    dc_swings(images, params, folder)
+    apart_db, noise_record = sndr_figures(images, params, fitted, corner, folder, dbfs, delta)
+    mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise_record)
+    closed_loop(images, params, states, folder)
     report(fitted)
+    say("resonator_noise_rms_mv", 1e3 * np.sqrt(resonator_noise(fitted, corner)))
+    say("comparator_noise_rms_mv", 1e3 * np.sqrt(fitted["noise"]["comparator"]["sigma2"]))
 
 
 def bench_sndr(corner, folder, dbfs, delta):
@@ -476,6 +602,8 @@ def report(fitted):
     say("c1b_ratio", integrator["in_gain1"])
     say("c1_mismatch_pct", 100 * (integrator["in_gain2"] / integrator["in_gain1"] - 1))
     say("integrator_fit_rms_mv", 1e3 * integrator["rms_residual"])
+    for key in ("x1_a2", "x1_a3", "in_a2", "in_a3"):
+        say(f"integrator_{key}", integrator[key])
     say("x1_limit_v", integrator["x1_limit"])
     say("x1_limit_plateau", integrator["x1_limit_plateau"])
     say("ota1_slew_v_per_us", integrator["slew"] * 1e-6)
