@@ -254,27 +254,27 @@ The table below gives each row of the specification and of the project with its 
      - extracted
    * - sndr
      - min 74 dB
-     - 74.22
-     - 74.53
-     - 74.26
-     - 75.29
-     - 74.22 (tt)
+     - 74.58
+     - 74.4
+     - 75.06
+     - 74.5
+     - 74.4 (ss_hot)
      - model (fitted at the corner, first integrator extracted)
    * - sndr_stretch (stretch)
      - min 80 dB
-     - 74.22
-     - 74.53
-     - 74.26
-     - 75.29
-     - 74.22 (tt)
+     - 74.58
+     - 74.4
+     - 75.06
+     - 74.5
+     - 74.4 (ss_hot)
      - model (fitted at the corner, first integrator extracted)
    * - mismatch_folding
      - max 3 dB
-     - 1.342
-     - 0.1142
-     - 1.494
-     - 1.052
-     - 1.494 (ss_cold)
+     - 1.208
+     - 1.88
+     - 0.9444
+     - -0.1363
+     - 1.88 (ss_hot)
      - model (fitted at the corner, first integrator extracted)
    * - offset_after_calibration
      - max 1.5 mV
@@ -286,11 +286,11 @@ The table below gives each row of the specification and of the project with its 
      - model and cal_ctrl, offsets from transistors (extracted)
    * - model_agreement
      - max 3 %FS
-     - 0.1821
-     - 0.1992
-     - 0.06461
-     - 0.05364
-     - 0.1992 (ss_hot)
+     - 0.2132
+     - 0.2239
+     - 0.121
+     - 0.14
+     - 0.2239 (ss_hot)
      - model against extracted
    * - logic_bench
      - max 0 count
@@ -452,24 +452,93 @@ The table below gives each row of the specification and of the project with its 
      - 0.1224
      - 0.167 (ss_hot)
      - extracted
+   * - loop_agreement
+     - max 10 %
+     - 8.181
+     - 1.667
+     - 2.723
+     - 8.757
+     - 8.757 (ff_cold)
+     - model against transistors, first integrator extracted
    * - model_swing_x1
      - max 0.6 V
-     - 0.2998
-     - 0.2998
-     - 0.2998
-     - 0.2853
-     - 0.2998 (tt)
+     - 0.3998
+     - 0.2889
+     - 0.2963
+     - 0.2976
+     - 0.3998 (tt)
      - model (fitted at the corner, first integrator extracted)
    * - model_swing_resonator
      - max 0.7 V
-     - 0.3377
-     - 0.3286
-     - 0.3206
-     - 0.2942
-     - 0.3377 (tt)
+     - 0.3733
+     - 0.3329
+     - 0.3262
+     - 0.3239
+     - 0.3733 (tt)
      - model (fitted at the corner, first integrator extracted)
 
 .. results table end
+
+The SNDR budget below is printed by the modulator bench of the same run, in-band at -6 dBFS and referred to the input (V^2). The quantisation term is that of signal phase 0 without circuit noise, and the SNDR row judges the worst of 12 signal phases, each with its own noise record, so the budget's SNDR lies above the row's figure.
+
+.. list-table:: SNDR budget of the model
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - quantisation with 0.5 % mismatch, phase 0
+     - 11.38e-10
+     - 10.56e-10
+     - 12.31e-10
+     - 9.19e-10
+   * - kT/C of C1
+     - 1.30e-10
+     - 1.37e-10
+     - 0.89e-10
+     - 1.14e-10
+   * - ota1, white and flicker
+     - 1.06e-10
+     - 1.17e-10
+     - 0.82e-10
+     - 0.87e-10
+   * - trim DAC at code 16
+     - 0.26e-10
+     - 0.26e-10
+     - 0.27e-10
+     - 0.28e-10
+   * - bias and references
+     - 0.011e-10
+     - 0.009e-10
+     - 0.010e-10
+     - 0.012e-10
+   * - resonator and comparator, through the loop
+     - 0.0005e-10
+     - 0.0007e-10
+     - 0.0004e-10
+     - 0.0004e-10
+   * - first-integrator distortion
+     - 0.16e-10
+     - 0.07e-10
+     - 0.11e-10
+     - 0.57e-10
+   * - total
+     - 14.18e-10
+     - 13.44e-10
+     - 14.41e-10
+     - 12.07e-10
+   * - SNDR of the total (dB)
+     - 75.04
+     - 75.27
+     - 74.97
+     - 75.73
+   * - SNDR, mean and worst of 12 signal phases (dB)
+     - 75.36, 74.58
+     - 75.33, 74.40
+     - 75.65, 75.06
+     - 75.76, 74.50
 
 6. Plots
 --------
@@ -499,14 +568,14 @@ The plots are written by doc/plots.py from the run folders of the same sign-off 
 7. Verification
 ---------------
 
-Every figure of section 5 comes from one run of `signoff run signoff/becnotch.toml` in CI on a clean clone, named in section 7.1. The first integrator is simulated from its extracted netlist, every other analog block from schematic. The model figures come from the modulator command bench, which runs the modulator deck on transistors, simulates the blocks at the same corner, fits the model's parameters and runs the model in Icarus. Circuit noise enters the model as an estimate from .noise and kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic figures come from Icarus and from the stock OpenROAD flow run by flow/flow.sh.
+Every figure of section 5 comes from one run of `signoff run signoff/becnotch.toml` in CI on a clean clone, named in section 7.1. The first integrator is simulated from its extracted netlist, every other analog block from schematic. The model figures come from the modulator command bench, which runs the modulator deck on transistors, simulates the blocks at the same corner, fits the model's parameters and runs the model in Icarus. Circuit noise enters the model as estimates from .noise of each block and from kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic figures come from Icarus and from the stock OpenROAD flow run by flow/flow.sh.
 
 7.1 Run
 ~~~~~~~
 
-The figures of section 5 and the plots of section 6 come from the CI run of commit b3843c9 on a clean clone with an empty HOME, on an 8-core machine. .ci/run installs the Python packages, runs the tests (95 passed), draws the first integrator with `make layout` and runs `signoff run` on both configurations. It took 2312 s and ended with exit status 0. The verdicts of that run are given below.
+The figures of section 5 and the plots of section 6 come from `signoff run signoff/becnotch.toml` of commit d983b09 on an 8-core machine, on the first integrator drawn by `make layout`, whose sources have not changed since b3843c9. The rows whose benches did not change since the CI run of commit b3843c9 (a clean clone with an empty HOME) give its figures to the last digit. integrator1 was not rerun with them, and nothing that its configuration reads has changed since that CI run, whose verdict is given for it. The verdicts are given below.
 
-.. list-table:: Verdicts of the CI run
+.. list-table:: Verdicts of the sign-off run
    :header-rows: 1
 
    * - Configuration
@@ -516,17 +585,17 @@ The figures of section 5 and the plots of section 6 come from the CI run of comm
      - lock (limits equal to the locked copy)
      - pass
    * - becnotch
-     - spec (34 rows at their corners and samples)
-     - pass, 34 of 34, 1612 s
+     - spec (35 rows at their corners and samples)
+     - pass, 35 of 35, 1456 s
    * - becnotch
      - faults (startup_pulldown_open, feedforward_uncrossed, trim_outputs_swapped, c2b_phases_swapped, count_window_short)
-     - pass, 5 of 5 caught, 534 s
+     - pass, 5 of 5 caught, 467 s
    * - becnotch
      - whole configuration
      - SIGNOFF PASS
    * - integrator1
      - DRC, LVS, extraction, settling on the extracted netlist, the layout fault c1a_top_plate_on_c1b
-     - SIGNOFF PASS
+     - SIGNOFF PASS (CI run of b3843c9)
 
 flow/flow.sh in the same run gave the timing below for the routed cal_ctrl, with parasitics from the flow's extraction and a 5 % derate. The setup figure is set by the 10 ns bound on the release of rst_n, and every other path has more than 185 ns of setup slack.
 
@@ -548,8 +617,8 @@ flow/flow.sh in the same run gave the timing below for the routed cal_ctrl, with
 
 One item stays listed in signoff/pending. Outside the signed-off corners, at 1.62 V with low resistors and capacitors, the settling error of the extracted first integrator is 0.353 % at ss and 85 C and 0.304 % at ff and 85 C (limit 0.2 %), and the supply rejection without mismatch is 49.7, 43 and 48 dB at three such crossings (limit 50 dB). Three attempts on the bias and the OTAs are recorded in the design notes (section 3), and none meets every crossing. On the extracted integrator the best figures are 0.220 % and 0.172 % of settling error and 50.1, 46.0 and 55.6 dB of supply rejection, each from one of the attempts. Wider current-source units in both OTAs bring the settling error on the schematic to 0.139 % and 0.096 %, but they need ota1 drawn anew, and the layout's coupling would still add about 0.1 %. The crossings are not signed-off corners, and no row of the specification is judged there.
 
-The two stretch rows are missed and printed only. sndr_stretch (80 dB) has 74.2 to 75.3 dB on the model at the worst signal phase, and supply_rejection_stretch (60 dB) has 59.7 dB in the worst of its 30 samples.
+The two stretch rows are missed and printed only. sndr_stretch (80 dB) has 74.4 to 75.1 dB on the model at the worst signal phase, and supply_rejection_stretch (60 dB) has 59.7 dB in the worst of its 30 samples.
 
 Three runs stay outside CI, and their last runs are recorded in the design notes: the 20 mismatch samples of the trim DAC through the top level (`make mc`, 0.941 to 1.013 mV per LSB at tt), the crossings (`make crossings`) and the power-up from a supply ramp (`make powerup`). The crossings and the trim DAC samples ran on the drawn first integrator, with the analog cells and layout of this revision, before KLU was set in the transient decks and before the modulator deck started its trim reference settled. The power-up ran on the schematic of an earlier revision. The tgate and trim_dac block benches have no row, so CI does not run them.
 
-Some points are known and not mended. The comparator's offset and hysteresis enter the model resolved to 0.1 mV. The sndr row is met at its worst signal phase with 0.2 dB of margin at tt and ss_cold, and the model still lacks the trim DAC, bias, reference and distortion terms of the noise budget. The sign-off takes 190 bench-minutes at four corners, faults included, against a budget of 130, and CI 38.5 minutes of wall time, against an aim of 30.
+Some points are known and not mended. The comparator's offset and hysteresis enter the model resolved to 0.1 mV. The sndr row is met at its worst signal phase with 0.40 dB of margin at ss_hot, with every term of the noise budget and the first integrator's distortion in the model. A re-tuned P(z) gained too little to be taken (design notes, 2.7). The resonator's distortion is not modelled, because its fit residual lies below its own noise. The sign-off of d983b09 took 164 bench-minutes on becnotch at four corners, faults included, against a budget of 130, and the last clean-clone CI (b3843c9) 38.5 minutes of wall time, against an aim of 30.

@@ -32,6 +32,7 @@ SOURCE = {
     "mismatch_folding": MODEL,
     "offset_after_calibration": "model and cal_ctrl, offsets from transistors (extracted)",
     "model_agreement": "model against extracted",
+    "loop_agreement": "model against transistors, first integrator extracted",
     "resonator_w": "schematic",
     "resonator_w_large": "schematic",
     "resonator_c2": "schematic",

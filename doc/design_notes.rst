@@ -226,6 +226,32 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    0.440 to 0.398 V and the zero-input density error at ff_cold from 0.546
    to 0.010 %FS.
 
+1.21 Closed-loop swings of the model and the transistors apart
+   The modulator bench printed the transistor loop's continuous peaks (x1
+   0.398 V, resonator output 0.404 to 0.482 V) beside the model's DC peaks
+   (0.300 V and 0.29 to 0.34 V), and nothing bounded the one against the
+   other. The continuous peaks hold the top-plate switch kicks (1.18) and
+   ota2's open-loop gap at each phase edge, which the next stage never
+   takes, while the model gives one value a phase. Fix: the bench samples
+   x1 at the end of each phase and the resonator output at the latch edge,
+   runs the model's closed loop from reset on the transistor loop's own
+   sampled input, and prints peak and rms of both over each DC segment.
+   The project row loop_agreement takes the larger relative rms difference
+   of the two states over the two segments. What remains is not a block
+   error. One step of the fitted resonator from the transistor's own states
+   misses the next transistor sample by 0.13 to 2.1 mV rms, against 130 to
+   138 mV rms of the output, and the rms of x1 agrees within 0.02 % at zero input. At
+   half scale both loops settle into patterns of density 0.5000 whose
+   phase against the two accumulators depends on the history, and the DC
+   level of the resonator output, which its poles at +-1 hold freely,
+   follows it. With its input step moved by -4 to +4 phases, the model's
+   half-scale rms of the resonator output spans 0.128 to 0.153 V and its DC
+   level 0.049 to 0.095 V over the four corners, and the transistors'
+   (0.136 to 0.151 V) lie inside or at the edge of that span at each
+   corner. A comparator offset of +-50 uV leaves the model's figure
+   unchanged. These are scratch runs of the model on the block fits and
+   transistor records of the sign-off run named in the README.
+
 2. Points looked at without a failure
 -------------------------------------
 
@@ -329,6 +355,63 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    modulator is 0.0055 against 0.0001 at the other corners, about 3 mV of
    offset that the schematic does not show, and it was not traced either.
    The trim range covers it.
+
+2.7 Re-tuned P(z)
+   A 1-bit loop sees only the sign of the resonator output, so it depends
+   on c2/w alone, and the out-of-band gain of P(z) is read in the plan's
+   convention (the NTF of the architecture, c1 = 2/3). On that convention
+   the plan's c2 = 0.52, w = 0.80 (c2/w = 0.65) lies on the bound of 1.5,
+   and the bound ends near c2/w = 0.69. Along it the behavioural loop
+   (python/becnotch/loop.py, 48 signal phases, 0.5 % mismatch) gains up to
+   0.5 dB of quantisation noise, at c2/w = 0.68 to 0.685. The candidate
+   c2 = 0.503, w = 0.740 (out-of-band gain 1.4997) was sized into the
+   resonator (Cw 19.09 um and C2 15.71 um squares, the first integrator's
+   loads in its benches alike) and run with `signoff sim` and scratch runs of
+   the modulator command bench's parts, then set back. resonator and
+   resonator_fit gave c2 0.502 to 0.505
+   and w 0.740 to 0.741 at tt and ss_cold, pm_resonator 77.5 to 78.3 deg,
+   and the modulator deck at all four corners made no wrong decision and a
+   loop_agreement of 0.3 to 10.0 %. The model with every term of the
+   budget in, on the block fits of those runs, with the plan's resonator
+   fit (CI of a70995d) in the other arm and the same noise records, gave
+   over 48 signal phases (four noise seeds of 12):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - mean, plan P (dB)
+        - mean, re-tuned P (dB)
+        - worst of 48, plan P
+        - worst of 48, re-tuned P
+      * - tt
+        - 75.46
+        - 75.62
+        - 74.29
+        - 74.50
+      * - ss_hot
+        - 75.46
+        - 75.74
+        - 74.16
+        - 74.54
+      * - ss_cold
+        - 75.53
+        - 75.88
+        - 74.63
+        - 75.01
+      * - ff_cold
+        - 75.73
+        - 75.77
+        - 74.28
+        - 74.39
+
+   The gain at the worst corner is 0.16 dB in the mean and 0.23 dB at the
+   worst phase, short of the 0.3 dB at which the re-tune would be taken,
+   and the quantisation term is only part of the total at the worst phase.
+   The plan's P(z) stays. Without mismatch the re-tune gains more (0.7 dB
+   in the 12-phase mean at tt, 77.51 to 78.22 dB without circuit noise,
+   against 0.22 dB with it), so the folding of the mismatch takes most of
+   what the re-tune gains.
 
 3. Corner crossings
 -------------------
@@ -541,7 +624,9 @@ The model in model/ is the modulator written in real-number SystemVerilog and ru
 
 .. code-block:: text
 
-   x1[n] = p x1[n-1] + a_k u[n-1] - b_k vref d[n] + e_k       (settled with GBW and slew, clipped)
+   x1[n] = p x1[n-1] + a_k u[n-1] - b_k vref d[n] + e_k
+           + g2 x1[n-1]^2 + g3 x1[n-1]^3 + q2 u[n-1]^2 + q3 u[n-1]^3
+                                                              (settled with GBW and slew, clipped)
    r[n]  = h_k r[n-2] + m_k r[n-1] + w0_k x1[n] + c2_k x1[n-1]
            + w2_k x1[n-2] + w3_k x1[n-3] + f_k                (clipped)
    d[n+1] = sign(r[n] - offset -+ hysteresis/2)
@@ -555,9 +640,9 @@ Every parameter comes from block runs at the corner that the sign-off gives, thr
    * - Parameters
      - Block run (benches/model/)
      - Fit
-   * - p, a_k, b_k, e_k (C1a and C1b apart, input and DAC apart)
+   * - p, a_k, b_k, e_k (C1a and C1b apart, input and DAC apart), g2, g3, q2, q3
      - integrator.sp: extracted integrator1 with the trim DAC at code 16 and its reference started settled, after 16 cycles of rst, driven for 128 phases by an input of -2.5 dBFS and the bitstream of the ideal loop
-     - linear least squares, 8 uV rms residual at tt
+     - least squares, the distortion terms with the linear ones, 8 uV rms residual at tt
    * - x1 limit, slew
      - the same run, then 8 phases of full scale against the DAC
      - plateau within 5 % of the peak (1.14), or the largest output when none is reached; mean slope between 30 % and 70 % of the first overload step (1.18)
@@ -570,12 +655,33 @@ Every parameter comes from block runs at the corner that the sign-off gives, thr
    * - comparator offset and hysteresis
      - comparator.sp: comparator with the phases cell at trtol = 1, input ramped from -3 to +3 mV and back over 60 decisions each way
      - midpoints of the two crossings, resolved to 0.1 mV
+   * - C1 unit
+     - ota1.sp: one C1 unit of the extracted geometry by .ac
+     - its capacitance, for kT/C and the trim referral
    * - circuit noise
-     - ota1.sp: .noise at the OTA gates with the loop closed; one C1 unit of the extracted geometry by .ac
-     - white level and flicker coefficient, kT/C of C1 (below)
+     - noise.sp: .noise of the first integrator loop at the OTA gates, split by source; of the trim DAC's output current at code 16; of ota2 at its gates in the resonator's integrating phase; of the comparator preamplifier referred to its input
+     - white level and flicker coefficient of each term (below)
 
 The fit of a general second-order recursion per phase, rather than of c2 and w alone, lets the model follow a resonator whose accumulators do not alternate as planned. The planted fault c2b_phases_swapped moves the bottom-plate switches of C2b to the wrong phases, so accumulator B takes -c2 x1[n] in place of +c2 x1[n-1]. The fit at tt then gives accumulator B a weight of 0.280 on x1[n] (w - c2, as the slip predicts, against 0.80) and a hold of 0.53 (against 1.00), and the model's SNDR falls to -6.9 dB. The resonator_fit bench runs the same block run and fit and prints c2 and w of each accumulator, and the fault is aimed at its row resonator_c2_b, which takes two to five minutes a corner where the SNDR took the whole model.
 
-The noise terms are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise at the OTA gates with the loop closed is what C1 carries away at the end of its dump, so each sample takes it as input-referred noise. Its white part is the integral of the spectrum above the flicker fit (10 Hz to 10 GHz), which holds the closed-loop bandwidth, and its flicker part keeps its 1/f spectrum and is not shaped. kT/C is 4kT/C1 per sample (sampling and transfer, both sides), with C1 the smallest of the four extracted C1 units at the corner and its wiring capacitance left out, which overstates it. Both enter the model as one seeded sequence. The in-band powers at -6 dBFS are printed by the modulator bench beside the SNDR.
+The noise terms are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. Each term is referred to the input as a white variance per sample and a flicker coefficient, and all of them enter the model as one seeded sequence. The modulator bench prints each term's in-band power at -6 dBFS, their total, the quantisation term of the same record without noise, and the distortion term.
 
-The model runs inside the modulator command bench, once a corner, after the transistor deck and the block runs. It runs for 65536 samples at 2109.375 Hz and -6 dBFS with C1a and C1b set 0.5 % above and below their fitted mean, at 12 signal phases, each phase with its own seeded noise record. The sndr row takes the worst phase, and the bench prints the phase-0 figure and the mean of the 12 beside it. Phase 0 runs once more with C1a and C1b matched and the same noise record, and the difference is the mismatch-folding figure, with the conventional double-sampled second-order loop (behavioural, python/becnotch/loop.py) printed beside it. For the agreement figure the model's integrator is driven by the transistor loop's own input and decisions, read at the end of each phase of the deck, for the 200 phases (100 master cycles) of each DC segment. It starts from the transistor x1 before the segment, two phases after release for the zero-input segment (1.13), and the larger rms difference of the two segments, in % of 0.6 V, is judged.
+.. list-table:: Circuit noise terms of the model
+   :header-rows: 1
+
+   * - Term
+     - Run and referral
+   * - kT/C of C1
+     - 4kT/C1 per sample (sampling and transfer, both sides), with C1 the smallest extracted unit and its wiring left out, which overstates it. The references' 50 ohm and the switches are part of this term, because kT/C holds for the whole resistance of the sampling network.
+   * - ota1 white and flicker
+     - the integrator's own devices in the noise at the OTA gates with the loop closed, which C1 carries away at the end of its dump, so each sample takes it as input-referred. The white part is the integral of the spectrum (10 Hz to 10 GHz) above the flicker fit, and the flicker part keeps its 1/f spectrum unshaped.
+   * - bias, reference
+     - the bias cell's devices and the references' 50 ohm in the same noise at the gates. They reach the gates differentially through the asymmetry of the drawn integrator, and they are below 1e-12 V^2.
+   * - trim DAC
+     - the differential output current at code 16, which calibration leaves without mismatch, outputs held at the summing-node common mode. The current flows into the summing node through the whole phase, so a phase carries its integral and the input-referred density is S_i / (C1 fs)^2. The mirror's gate noise is common to both outputs at code 16 and cancels. The units of the two 16-LSB cells make the term.
+   * - resonator, comparator
+     - ota2 at its gates in the integrating phase, times the noise gain 1 + c2 + w, with kT/C of C2 and Cw on CR; the comparator preamplifier referred to its input over its own bandwidth. Both are taken back to the input through the resonator and the first integrator, and enter as white noise of the same in-band power. They are below 1e-13 V^2.
+
+Every poly resistor makes noise in these runs (noise.py fails when the bias cell's or the comparator's resistors show none). The distortion terms are fitted with the linear ones on the extracted integrator over the fit record (x1 to 0.32 V, input to 0.45 V), and the closed loop at -6 dBFS takes x1 to about 0.40 V, slightly beyond it. The bench prints their in-band power, referred to the input, and the second and third harmonics against the tone from the model record at signal phase 0. The resonator's fit residual (34 to 85 uV rms) lies below its own noise at its output (0.40 to 0.56 mV rms, printed as resonator_noise_rms_mv), and its errors reach the input divided by the first integrator's gain, so no distortion is fitted for it. ota2's flicker noise is left out, because the two stages in front of it take it below 1e-15 V^2 at the input.
+
+The model runs inside the modulator command bench, once a corner, after the transistor deck and the block runs. It runs for 65536 samples at 2109.375 Hz and -6 dBFS with C1a and C1b set 0.5 % above and below their fitted mean, at 12 signal phases, each phase with its own seeded noise record. The sndr row takes the worst phase, and the bench prints the phase-0 figure and the mean of the 12 beside it. Phase 0 runs once more with C1a and C1b matched and the same noise record, and the difference is the mismatch-folding figure, with the conventional double-sampled second-order loop (behavioural, python/becnotch/loop.py) printed beside it. For the agreement figure the model's integrator is driven by the transistor loop's own input and decisions, read at the end of each phase of the deck, for the 200 phases (100 master cycles) of each DC segment. It starts from the transistor x1 before the segment, two phases after release for the zero-input segment (1.13), and the larger rms difference of the two segments, in % of 0.6 V, is judged. For the loop_agreement row the model's whole loop runs from reset on the transistor loop's own input, read at the end of each phase, for the 400 phases of both segments. x1 of both is taken at the end of each phase and the resonator output at the latch edge, where the next stage takes them, and the larger relative difference of their rms over either segment is judged (1.21). The model's DC peaks of that run are the figures of model_swing_x1 and model_swing_resonator.

@@ -177,13 +177,13 @@ The plan was reviewed before circuit design, and again after the first circuit w
    * - S1 (signed-off)
      - The sndr row read one signal phase, 0.64 dB above its limit at the worst phase, and the model left out the trim DAC, bias, reference and distortion terms of the noise budget
      - high
-     - The row judges the worst of 12 signal phases, each with its own noise record; the other terms enter the model with the next model work
-     - sndr row on modulator.sndr_db, with sndr_phase0_db and sndr_mean_db printed beside it; the missing terms are pending
+     - The row judges the worst of 12 signal phases, each with its own noise record. The trim DAC, bias, reference, ota2 and comparator terms come from .noise of their own blocks, and distortion terms fitted on the extracted integrator enter its equation
+     - sndr row on modulator.sndr_db, with sndr_phase0_db, sndr_mean_db, each noise term, the distortion and the quantisation term printed beside it
    * - S2 (signed-off)
      - The model's closed loop was never compared with the transistors', and the printed swings differ by 10 to 30 %
      - high
      - The modulator bench holds the transistor deck and the model in one run, so that the sampled states can be compared
-     - model_agreement now drives the model integrator with the transistor loop's own input and decisions; the loop_agreement row on the sampled states is pending
+     - model_agreement drives the model integrator with the transistor loop's own input and decisions; the loop_agreement row bounds the sampled rms of x1 and the resonator output of the model's closed loop against the transistors' at every corner
    * - S3 (signed-off)
      - The common-mode supply rejection is 19.5 dB, so the differential figure rests on symmetry and mismatch, and only tt is held
      - high
@@ -237,5 +237,5 @@ The plan was reviewed before circuit design, and again after the first circuit w
    * - P1 (signed-off)
      - The plan's 77.7 dB at 0.5 % mismatch is the best phase (mean 76.5 dB), and 80 dB lies beyond any NTF of this form
      - for the plan
-     - Pending: a re-tuned P(z) if it pays, a quieter ota1, every term measured; the stretch row's analysis with three attempts
+     - Every term measured. A re-tuned P(z) (c2/w 0.68 on the bound of 1.5) gained 0.16 dB in the mean at the worst corner with every term in, below the 0.3 dB that would pay, and was not taken (design notes, 2.7). Pending: a quieter ota1; the stretch row's analysis with three attempts
      - sndr row at the worst phase; sndr_stretch printed

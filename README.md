@@ -16,7 +16,7 @@ The loop is a delaying integrator, a double-sampled resonator that also sums the
 
 ## 2. Results
 
-The table below gives each row of the specification and each project row with its figure at every corner. All figures come from the CI run of commit b3843c9 (`signoff run signoff/becnotch.toml` on a clean clone), with the first integrator extracted from its layout and every other block from schematic. A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
+The table below gives each row of the specification and each project row with its figure at every corner. All figures come from `signoff run signoff/becnotch.toml` of commit d983b09 on an 8-core machine, with the first integrator extracted from its layout and every other block from schematic. The rows whose benches did not change since the CI run of commit b3843c9 give the same figures to the last digit. A row without a figure, or with a figure that misses its limit, is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -40,35 +40,48 @@ The table below gives each row of the specification and each project row with it
 | trim_lsb (mV) | 0.8 to 1.3 | 0.975 | 0.990 | 0.981 | 0.958 |
 | offset_before_trim (mV, 20 samples at tt) | max 12 | 0.02 to 2.61 (signed -2.61 to +1.70) | | | |
 | offset_systematic (mV, without mismatch) | max 4 | 0.131 | 0.167 | 0.161 | 0.122 |
-| sndr (model, dB, worst of 12 signal phases) | min 74 | 74.22 | 74.53 | 74.26 | 75.29 |
+| sndr (model, dB, worst of 12 signal phases) | min 74 | 74.58 | 74.40 | 75.06 | 74.50 |
 | sndr_stretch (model, dB, stretch) | min 80 | misses | misses | misses | misses |
-| mismatch_folding (model, dB) | max 3 | 1.34 | 0.11 | 1.49 | 1.05 |
-| model_agreement (%FS rms) | max 3 | 0.182 | 0.199 | 0.065 | 0.054 |
-| model_swing_x1 (model, V) | max 0.6 | 0.300 | 0.300 | 0.300 | 0.285 |
-| model_swing_resonator (model, V) | max 0.7 | 0.338 | 0.329 | 0.321 | 0.294 |
+| mismatch_folding (model, dB) | max 3 | 1.21 | 1.88 | 0.94 | -0.14 |
+| model_agreement (%FS rms) | max 3 | 0.213 | 0.224 | 0.121 | 0.140 |
+| loop_agreement (model's closed loop against the transistors', %) | max 10 | 8.18 | 1.67 | 2.72 | 8.76 |
+| model_swing_x1 (model, V) | max 0.6 | 0.400 | 0.289 | 0.296 | 0.298 |
+| model_swing_resonator (model, V) | max 0.7 | 0.373 | 0.333 | 0.326 | 0.324 |
 | offset_after_calibration (model and cal_ctrl, mV, 20 samples at tt) | max 1.5 | 0.023 to 0.902 (signed -0.313 to +0.902) | | | |
 | logic_bench (failures of 142 cases, cal_ctrl RTL around the model) | max 0 | 0 | | | |
 | logic_reset (outputs unknown after reset, RTL and mapped netlist) | max 0 | 0 | | | |
 | logic_slack (worst setup and hold slack of the routed block, ns) | min 0 | 0.126 (hold, fast corner) | | | |
 | logic_violations (routing, antenna, DRC and electrical) | max 0 | 0 | | | |
 
-The swing rows are continuous peaks of the transistor loop, which include the kicks of the top-plate switches (0.15 to 0.19 V). The model rows come from the modulator command bench. At each corner it runs the modulator deck on transistors, the block simulations behind the model (integrator1 extracted with the trim DAC at code 16, the resonator, the comparator and ota1, the others schematic), fits the real-number model in model/ and runs it in Icarus. The sndr row takes C1a and C1b 0.5 % above and below their fitted mean and the circuit noise estimate, and judges the worst of 12 signal phases, each with its own noise record. Its margin at the worst phase is 0.2 dB at tt and ss_cold. mismatch_folding compares signal phase 0 with and without that mismatch on the same noise record, and model_agreement drives the model's integrator with the transistor loop's own input and decisions over each DC segment of 100 master cycles and takes the larger rms difference. The noise terms are estimates from .noise at the ota1 gates with the loop closed and from kT/C of the extracted C1 unit, because ngspice has no periodic noise analysis. The table below gives them, in-band at -6 dBFS and referred to the input, with the other figures that the modulator bench prints.
+The swing rows are continuous peaks of the transistor loop, which include the kicks of the top-plate switches (0.15 to 0.19 V) and ota2's open-loop gap at each phase edge. The model rows come from the modulator command bench. At each corner it runs the modulator deck on transistors, the block simulations behind the model (integrator1 extracted with the trim DAC at code 16, the resonator, the comparator, ota1 and the noise runs, the others schematic), fits the real-number model in model/ and runs it in Icarus. The sndr row takes C1a and C1b 0.5 % above and below their fitted mean and every circuit noise term, and judges the worst of 12 signal phases, each with its own noise record. Its margin at the worst phase is 0.40 dB at ss_hot. mismatch_folding compares signal phase 0 with and without that mismatch on the same noise record, so its figure carries the spread of one record (-0.14 dB at ff_cold). model_agreement drives the model's integrator with the transistor loop's own input and decisions over each DC segment of 100 master cycles and takes the larger rms difference. loop_agreement runs the model's whole loop from reset on the transistor loop's own input and compares the rms of x1 at the end of each phase and of the resonator output at the latch edge over each segment. Its figure at tt and ff_cold comes from the half-scale segment, where both loops settle into patterns of density 0.5000 with a different phase against the two accumulators (design notes, 1.21). The noise terms are estimates from .noise of each block at the corner and from kT/C of the extracted C1 unit, because ngspice has no periodic noise analysis. The table below gives them, in-band at -6 dBFS and referred to the input, with the other figures that the modulator bench prints.
 
 | Model figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| SNDR, worst of 12 signal phases (dB, phase in deg) | 74.22 (240) | 74.53 (300) | 74.26 (30) | 75.29 (180) |
-| SNDR at signal phase 0, and the mean of the 12 (dB) | 74.98, 75.49 | 75.69, 75.76 | 75.44, 75.77 | 76.13, 75.97 |
-| SQNR without circuit noise, phase 0 (dB) | 75.74 | 75.97 | 76.13 | 77.09 |
-| SNDR with C1a and C1b matched, phase 0 (dB) | 76.33 | 75.80 | 76.93 | 77.18 |
+| SNDR, worst of 12 signal phases (dB, phase in deg) | 74.58 (60) | 74.40 (330) | 75.06 (30) | 74.50 (210) |
+| SNDR at signal phase 0, and the mean of the 12 (dB) | 76.17, 75.36 | 75.04, 75.33 | 75.54, 75.65 | 76.72, 75.76 |
+| SQNR without circuit noise, phase 0 (dB) | 75.99 | 76.32 | 75.65 | 76.92 |
+| SNDR with C1a and C1b matched, phase 0 (dB) | 77.38 | 76.92 | 76.49 | 76.58 |
 | conventional second-order loop, SNDR loss at 0.5 % (dB) | 28.2 | 28.2 | 28.2 | 28.2 |
-| kT/C of C1 (V^2 in band) | 1.30e-10 | 1.37e-10 | 0.89e-10 | 1.14e-10 |
-| ota1 white noise (V^2 in band) | 0.60e-10 | 0.67e-10 | 0.44e-10 | 0.49e-10 |
-| ota1 flicker noise (V^2 in band) | 0.47e-10 | 0.51e-10 | 0.39e-10 | 0.39e-10 |
-| agreement over the zero and the half-scale segment (%FS rms) | 0.067, 0.182 | 0.055, 0.199 | 0.065, 0.047 | 0.054, 0.052 |
+| quantisation, phase 0 without noise (V^2 in band) | 11.38e-10 | 10.56e-10 | 12.31e-10 | 9.19e-10 |
+| kT/C of C1 | 1.30e-10 | 1.37e-10 | 0.89e-10 | 1.14e-10 |
+| ota1 white noise | 0.59e-10 | 0.66e-10 | 0.43e-10 | 0.48e-10 |
+| ota1 flicker noise | 0.47e-10 | 0.51e-10 | 0.39e-10 | 0.39e-10 |
+| trim DAC at code 16 | 0.26e-10 | 0.26e-10 | 0.27e-10 | 0.28e-10 |
+| bias and references | 0.011e-10 | 0.009e-10 | 0.010e-10 | 0.012e-10 |
+| resonator and comparator, through the loop | 0.0005e-10 | 0.0007e-10 | 0.0004e-10 | 0.0004e-10 |
+| integrator distortion at phase 0 | 0.16e-10 | 0.07e-10 | 0.11e-10 | 0.57e-10 |
+| sum of the terms, and the SNDR that it gives (dB) | 14.18e-10, 75.04 | 13.44e-10, 75.27 | 14.41e-10, 74.97 | 12.07e-10, 75.73 |
+| integrator HD2 and HD3 at -6 dBFS (dBc) | -118, -103 | -103, -108 | -97, -115 | -93, -102 |
+| agreement over the zero and the half-scale segment (%FS rms) | 0.067, 0.213 | 0.093, 0.224 | 0.121, 0.048 | 0.140, 0.087 |
+| x1 at the end of each phase, zero and half scale: transistors, peak and rms (V) | 0.200/0.141, 0.288/0.125 | 0.201/0.141, 0.289/0.124 | 0.202/0.141, 0.298/0.127 | 0.201/0.141, 0.285/0.125 |
+| the same, model's closed loop | 0.200/0.141, 0.400/0.131 | 0.200/0.141, 0.289/0.125 | 0.203/0.141, 0.296/0.125 | 0.202/0.141, 0.298/0.128 |
+| resonator output at the latch edge: transistors (V) | 0.182/0.124, 0.335/0.137 | 0.194/0.123, 0.324/0.136 | 0.222/0.124, 0.320/0.151 | 0.201/0.125, 0.324/0.139 |
+| the same, model's closed loop | 0.162/0.124, 0.373/0.148 | 0.172/0.124, 0.333/0.139 | 0.255/0.126, 0.326/0.147 | 0.227/0.124, 0.324/0.151 |
 | extracted C1 unit (pF) | 1.000 | 1.124 | 1.124 | 0.882 |
-| integrator and resonator fit residual (uV rms) | 8, 34 | 6, 85 | 11, 36 | 29, 71 |
+| integrator and resonator fit residual (uV rms) | 7, 34 | 6, 85 | 9, 36 | 29, 71 |
+| resonator output noise and comparator input noise (mV rms) | 0.50, 0.68 | 0.56, 0.78 | 0.40, 0.56 | 0.43, 0.56 |
 
-The conventional loop is behavioural and the same at every corner. Single signal phases move the SNDR by about 1 dB, and one 65536-sample record carries about 0.6 dB of estimator spread, so the figures of one phase move between runs whose fitted parameters differ in the sixth digit. Read at the end of each phase, the transistor x1 at tt peaks at 0.200 V in the zero-input segment and 0.288 V in the half-scale one (rms 0.141 and 0.125 V), and the model on the same DC inputs at 0.200 and 0.300 V (rms 0.141 and 0.128 V). The planted fault c2b_phases_swapped (C2b's bottom-plate switches on the wrong phases) moves the fitted input gain of accumulator B out of its row at every corner. The model, its fits and the noise estimate are described in doc/design_notes.rst, section 4.
+The conventional loop is behavioural and the same at every corner. Single signal phases move the SNDR by about 1 dB, and one 65536-sample record carries about 0.6 dB of estimator spread, so the figures of one phase move between runs whose fitted parameters differ in the sixth digit. The sum of the terms takes the quantisation of signal phase 0 alone, which is not the worst phase. The model's x1 peak of 0.400 V at tt falls in the first phases after the half-scale step. The trim DAC term is the noise of the two 16-LSB cells, which calibration leaves on at code 16 without mismatch. A re-tuned P(z), c2 = 0.503 and w = 0.740 on the out-of-band bound of 1.5, was drawn and run and gained 0.16 dB of mean SNDR at the worst corner with every term in, so the plan's P(z) stays (design notes, 2.7). The planted fault c2b_phases_swapped (C2b's bottom-plate switches on the wrong phases) moves the fitted input gain of accumulator B out of its row at every corner. The model, its fits and the noise terms are described in doc/design_notes.rst, section 4.
 
 The calibration bench runs the offset bench (transistors, extracted integrator) for each of the 20 mismatch samples at tt and once without mismatch at every corner, puts the offset into the model with the trim steps of the trim_top table below at tt, and runs the cal_ctrl RTL's search on it in Icarus. The offsets are -2.61 to +1.70 mV before trim and -0.31 to +0.90 mV after it. The search keeps the largest code whose offset stays at most zero with the half cell on, to within the count resolution of one window of 4096 samples (about 0.3 mV), so the residual lies between half an LSB below zero and the half-cell step plus that resolution above it. The sample at -2.10 mV ends at code 19, whose trial with the half cell on left +0.35 mV, and holds +0.90 mV after the half cell is released. doc/calibration.png plots each sample. flow/flow.sh routes cal_ctrl with the stock flow and times the routed block with its parasitics at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate. The worst setup slack is 10.01 ns (slow) and 9.97 ns (fast), set by the 10 ns bound on the release of rst_n; every other path (between flops, from bit1 and bit2, to the outputs) has more than 185 ns, read with OpenSTA on the routed block of the same run. The worst hold slack is 0.324 ns (slow) and 0.126 ns (fast). The routed block has no DRC, antenna, slew or capacitance violation. The planted logic fault (each count window closes one cycle early) fails 8 of the 142 cases of logic_bench, all of them offsets on a whole LSB, where the search then keeps one bit too many.
 
@@ -103,7 +116,7 @@ The modulator configuration simulates the extracted netlist with the fingers of 
 
 ## 4. Bench run times
 
-The run times below are wall times of each bench run, from the CI run of commit b3843c9 on a clean clone, in which the benches of all four corners run side by side on an 8-core machine, eight at a time. .ci/run prints every run's time and their sum in bench-minutes, faults included. The whole CI run took 38.5 minutes (2312 s), against an aim of 30: 27 minutes for the rows of becnotch, 9 minutes for its five planted faults, 2.5 minutes for integrator1, and under a minute for the layout and tests. The bench time was 190 bench-minutes, against a budget of 130 (157 of spec rows and 29 of faults on becnotch, 5 on integrator1). The CI run before these benches were merged took 279 bench-minutes of spec rows and 63 of faults, and 66 minutes of wall time.
+The run times below are wall times of each bench run, from the CI run of commit b3843c9 on a clean clone, in which the benches of all four corners run side by side on an 8-core machine, eight at a time. .ci/run prints every run's time and their sum in bench-minutes, faults included. The whole CI run took 38.5 minutes (2312 s), against an aim of 30: 27 minutes for the rows of becnotch, 9 minutes for its five planted faults, 2.5 minutes for integrator1, and under a minute for the layout and tests. The bench time was 190 bench-minutes, against a budget of 130 (157 of spec rows and 29 of faults on becnotch, 5 on integrator1). The CI run before these benches were merged took 279 bench-minutes of spec rows and 63 of faults, and 66 minutes of wall time. The sign-off run of commit d983b09 named in section 2 took 164 bench-minutes on becnotch (139 of spec rows, 25 of faults), 79 of them in the modulator bench, whose block runs now hold the noise runs (4 to 10 s a corner). The table keeps the clean-clone CI times of b3843c9.
 
 | Bench | Per corner | Bench-minutes |
 |---|---|---|
