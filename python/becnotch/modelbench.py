@@ -225,10 +225,6 @@ def fit_ota1(corner, folder):
 
 
 # ---------------------------------------------------------------- all blocks
-def fit_noise(corner, folder, fitted):
-    return noise.noise_terms(corner, folder, fitted["ota1"]["c1_farad"])
-
-
 def flat(result, prefix=""):
     """name, value pairs of a nested result, for the log"""
     for key, value in result.items():
@@ -241,7 +237,8 @@ def flat(result, prefix=""):
 def fit_blocks(corner, folder, parts=("integrator", "resonator", "comparator", "ota1", "noise")):
     steps = {"integrator": fit_integrator, "resonator": fit_resonator,
              "comparator": fit_comparator, "ota1": fit_ota1,
-             "noise": lambda corner, folder: fit_noise(corner, folder, fitted)}
+             "noise": lambda corner, folder: noise.noise_terms(corner, folder,
+                                                               fitted["ota1"]["c1_farad"])}
     fitted = {}
     for part in parts:
         start = time.time()
@@ -363,11 +360,6 @@ def conventional_sndr(dbfs, delta):
 
 
 # ---------------------------------------------------------------- transistor modulator
-# model record timing, as in tb_model
-RESET_SAMPLES = 32
-PERIOD = 390.625e-9
-PHASE_END = 190.3e-9
-
 SEGMENT_PHASES = 200
 SEGMENTS = {"zero": 0, "half": SEGMENT_PHASES}
 AGREEMENT_STARTS = {"zero": 2, "half": SEGMENT_PHASES}
@@ -422,6 +414,12 @@ def loop_agreement(images, params, states, folder, start):
 
 
 # ---------------------------------------------------------------- model figures
+# model record timing, as in tb_model: phase n ends PHASE_END + n T/2 after
+# the start, counted from the first reset sample
+RESET_SAMPLES = 32
+PHASE_END = 190.3e-9
+
+
 def sndr_figures(images, params, fitted, corner, folder, dbfs, delta):
     """SNDR at every signal phase, each with its own noise record, the budget
     term by term and the figures around it."""
@@ -470,7 +468,7 @@ def distortion_figures(params, folder, name, level, phase_deg):
     its in-band power and its second and third harmonics against the tone."""
     _, _, x1, _ = model.read_output(Path(folder) / f"{name}.txt")
     k = np.arange(len(x1)) + RESET_SAMPLES
-    t_end = PHASE_END + k * PERIOD / 2
+    t_end = PHASE_END + k * blocks.PERIOD / 2
     u = level * np.sin(2 * np.pi * TONE_BIN * FS / RECORD * t_end + np.radians(phase_deg))
 
     # x1 after phase n took x1 and u of phase n - 1
@@ -489,11 +487,11 @@ def distortion_figures(params, folder, name, level, phase_deg):
         centre = order * TONE_BIN
         return spread[centre - 3:centre + 4].sum() / signal
 
-    inband = spread[3:BAND_BINS + 1].sum() / signal * level ** 2 / 2
-    say("distortion_v2", inband)
+    power = spread[3:BAND_BINS + 1].sum() / signal * level ** 2 / 2
+    say("distortion_v2", power)
     say("distortion_hd2_db", 10 * np.log10(harmonic(2)))
     say("distortion_hd3_db", 10 * np.log10(harmonic(3)))
-    return inband
+    return power
 
 
 def mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise_record):
@@ -529,12 +527,12 @@ def closed_loop(images, params, states, folder):
         part = slice(first, first + SEGMENT_PHASES)
         for state in ("x1", "r"):
             seen = states[state][part]
-            fitted = modelled[state][part]
+            ran = modelled[state][part]
             rms_seen = np.sqrt(np.mean(seen ** 2))
-            rms_model = np.sqrt(np.mean(fitted ** 2))
+            rms_model = np.sqrt(np.mean(ran ** 2))
             say(f"{state}_sampled_{name}_peak_v", np.max(np.abs(seen)))
             say(f"{state}_sampled_{name}_rms_v", rms_seen)
-            say(f"model_{state}_{name}_peak_v", np.max(np.abs(fitted)))
+            say(f"model_{state}_{name}_peak_v", np.max(np.abs(ran)))
             say(f"model_{state}_{name}_rms_v", rms_model)
             worst = max(worst, 100 * abs(rms_model / rms_seen - 1))
     say("loop_agreement_pct", worst)

@@ -8,9 +8,7 @@ import numpy as np
 
 from becnotch import blocks, fit
 
-FS     = 5.12e6
-RECORD = 65536
-BAND   = 20e3
+FS = 5.12e6
 
 SUBCKT      = r"^\.subckt\s+{}\s.*?^\.ends"
 NOISY_MODEL = re.compile(r"\bsky130_fd_pr__\w*(fet|res)_\w*", re.I)
@@ -61,12 +59,6 @@ def integrated_terms(f, psd):
     return {"white_var": white * FS / 2, "flicker_k": flicker_k}
 
 
-def with_inband(terms):
-    white = terms["white_var"] / (FS / 2) * BAND
-    flicker = terms["flicker_k"] * np.log(BAND / (FS / RECORD))
-    return dict(terms, inband_v2=float(white + flicker))
-
-
 # ---------------------------------------------------------------- terms
 def gate_groups(corner, folder):
     log = (Path(folder) / "noise.log").read_text(errors="replace")
@@ -78,15 +70,15 @@ def gate_groups(corner, folder):
     names = ("bias", "reference", "integrator", "poly")
     f, bias, reference, integrator, poly = columns(Path(folder) / "ota1_groups.txt", names)
     require_noise("the poly resistors of the bias cell", poly)
-    return {"bias": with_inband(sampled_terms(f, bias)),
-            "reference": with_inband(sampled_terms(f, reference)),
-            "integrator": with_inband(sampled_terms(f, integrator))}
+    return {"bias": sampled_terms(f, bias),
+            "reference": sampled_terms(f, reference),
+            "integrator": sampled_terms(f, integrator)}
 
 
 def trim_term(folder, c1_farad):
     """Trim DAC output current as the charge it leaves on C1 in one phase."""
     f, current = columns(Path(folder) / "trim_noise.txt", ("onoise_spectrum",))
-    return with_inband(integrated_terms(f, (current / (c1_farad * FS)) ** 2))
+    return integrated_terms(f, (current / (c1_farad * FS)) ** 2)
 
 
 def ota2_term(folder):
@@ -109,7 +101,7 @@ def noise_terms(corner, folder, c1_farad):
     """Noise terms of the trim DAC, bias, references, ota2 and comparator.
 
     The trim, bias, reference and integrator terms are referred to the
-    modulator input, with their in-band power. The bias, reference and
+    modulator input. The bias, reference and
     integrator groups split the ota1 gate noise and together make it up, so
     they replace the ota1 term rather than add to it. ota2 is given at its
     gates and the comparator at its input, for the caller to refer.
