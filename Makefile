@@ -17,7 +17,7 @@ LAYOUT_SRC  := cells/integrator1.spice cells/ota1.spice cells/sc_cmfb.spice cell
 LAYOUT_DEPS := $(LAYOUT_SRC) layout/integrator1.tcl layout/check.tcl layout/lvs_setup.tcl \
                signoff/integrator1.toml python/becnotch/netlist.py
 
-.PHONY: typ corners mc model sndr cal logic datasheet check test signoff
+.PHONY: typ corners mc model sndr stretch cal logic datasheet check test signoff
 
 # the modulator deck alone; the sign-off runs it inside the modulator command
 # bench, with the model
@@ -40,6 +40,13 @@ model: $(EXTRACTED)
 
 sndr: $(EXTRACTED)
 	AMP=$(AMP) DELTA=$(DELTA) signoff sim model/fit.toml sndr_at --corner $(CORNER) --out build/sndr
+
+# the model with three levels and with ota1's flicker noise taken out, on the
+# block fits of the last sign-off's modulator bench
+STRETCH_FITS ?= build/signoff/becnotch/spec/modulator
+
+stretch:
+	PYTHONPATH=python $(PYTHON) -m becnotch.stretch --fits $(STRETCH_FITS) --out build/stretch
 
 # the cal_ctrl search on the model, seeded with the offset of every mismatch
 # sample of the offset bench
@@ -75,25 +82,29 @@ check: test
 # crossings and power-up, run outside CI
 # ------------------------------------------------------------------------------
 CROSSING_CORNERS := ss_cold_plow ss_hot_plow ff_hot_lv ff_hot_lv_phigh ff_cold_phigh
-CROSSING_BENCHES := startup pm_integrator pm_resonator settle psrr cmfb_recovery \
-                    resonator trim_dac tgate comparator
-CROSSINGS_OUT    ?= build/crossings
+CROSSING_BENCHES := startup pm_integrator pm_resonator settle psrr ota1_margins \
+                    cmfb_recovery resonator trim_dac tgate comparator
+NETLIST          ?= extracted
+CROSSINGS_OUT    ?= build/crossings/$(NETLIST)
 POWERUP_OUT      ?= build/powerup
 CROSSINGS_JOBS   ?= 2
 
 .PHONY: crossings powerup
 
 # Every crossing runs and the table is written before a failure stops the
-# target. --samples 0 runs psrr once, without mismatch.
+# target. --samples 0 runs psrr once, without mismatch. NETLIST=schematic runs
+# the first integrator from schematic and writes the notes' second table.
+CROSSINGS_FLAGS := $(if $(filter schematic,$(NETLIST)),--schematic,)
+
 crossings: $(EXTRACTED)
 	@mkdir -p $(CROSSINGS_OUT)
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSINGS_JOBS) \
+	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 $(CROSSINGS_FLAGS) -j $(CROSSINGS_JOBS) \
 	    --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1 || status=1; \
 	  cat $(CROSSINGS_OUT)/$$corner.log; \
 	done; \
-	$(PYTHON) crossings/table.py $(CROSSINGS_OUT) --config $(CROSSINGS) || status=1; \
+	$(PYTHON) crossings/table.py $(CROSSINGS_OUT) --config $(CROSSINGS) --netlist $(NETLIST) || status=1; \
 	exit $$status
 
 powerup: $(EXTRACTED)

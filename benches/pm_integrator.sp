@@ -68,13 +68,6 @@ rdcn   shn   sumn  100G
 bcm    cmref 0     v = v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)
 rcm    cmref cmfb  1G
 
-* ota1 tail copy
-* The extracted netlist renumbers its devices, so the tail's saturation
-* margin is read from a bench copy of one tail unit at the tail's gate and
-* drain voltages.
-brtd   rtd   0 v = v(xdut.xota.tail)
-xrtail rtd   vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * ---------------------------------------------------------------- loop with current injection
 xdut2  vdda vssa vddd vssd inp inn vrefp2 vrefn2 vcm2 vcm_sum2 vbn2
 +      sump2 sumn2 gp2 gn2 outp2 outn2 cmfb2 cal rst
@@ -104,11 +97,7 @@ set num_threads=1
 op
 let vocm   = 0.5*(v(outp) + v(outn))
 let cmerr  = abs(vocm - 0.9)
-let vdstail = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vds])
-let vdsat   = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vdsat])
-let margin = vdstail - vdsat
 echo "vout_cm = $&vocm"
-echo "tail_vds_margin_v = $&margin"
 print v(sump) v(sumn) v(cmfb) v(vbn) v(vcm) v(outp) v(outn)
 if cmerr > 0.05
   echo "cm_error = output common mode off by more than 50 mV"

@@ -51,24 +51,20 @@ xlwn   outn  0     sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xl2p   outp  0     sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
 xl2n   outn  0     sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
 
-* ota1 tail copy
-* The extracted netlist renumbers its devices, so the tail's saturation
-* margin is read from a bench copy of one tail unit at the tail's gate and
-* drain voltages.
-brtd   rtd   0 v = v(xdut.xota.tail)
-xrtail rtd   vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* DC loops, open at 20 kHz, where the common-mode loop is the capacitive one
-* of sc_cmfb. cmfb takes 1 Gohm, not 100 Gohm: the junction leakage of the
-* CMFB switches (1 pA at tt) would drop 0.1 V across 100 Gohm. Against 10 Gohm
-* it moves psrr_cm_db by 0.1 dB.
+* differential DC loops, open at 20 kHz
 vshp   outn  shp   0.75
 rdcp   shp   sump  100G
 vshn   outp  shn   0.75
 rdcn   shn   sumn  100G
-* refresh level: the fixed point of sc_cmfb, cmfb - vbn = vout_cm - vcm
+
+* sc_cmfb refresh as its average conductance
+* The frozen phase stops the refresh, which at 20 kHz is a conductance from
+* cmfb to its fixed point, cmfb - vbn = vout_cm - vcm: one pair of 300 fF caps
+* each phase at 5.12 MHz, 1/(5.12 MHz x 600 fF) = 326 kohm. It carries the
+* supply ripple of vbn into cmfb, as the CMFB sinks need to follow the vbn
+* sinks, and the common-mode rejection depends on it.
 bcm    cmref 0     v = v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)
-rcm    cmref cmfb  1G
+rcm    cmref cmfb  326k
 
 .control
 set num_threads=1
@@ -76,11 +72,7 @@ save vdda outp outn sump sumn cmfb vbn vcm
 op
 let vocm    = 0.5*(v(outp) + v(outn))
 let cmerr   = abs(vocm - 0.9)
-let vdstail = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vds])
-let vdsat   = abs(@m.xrtail.msky130_fd_pr__pfet_01v8[vdsat])
-let margin  = vdstail - vdsat
 echo "vout_cm = $&vocm"
-echo "tail_vds_margin_v = $&margin"
 print v(sump) v(sumn) v(cmfb) v(vbn) v(vcm)
 if cmerr > 0.05
   echo "rejected: output common mode more than 50 mV from 0.9 V, psrr not run"

@@ -8,10 +8,14 @@ XCSP  cmfb    outp     sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 150 fF
 XCSN  cmfb    outn     sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * refresh caps, pair a across the sense caps on p1, pair b on p2
-XCAP  topap   botap    sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9  $ 50 fF
-XCAN  topan   botan    sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-XCBP  topbp   botbp    sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-XCBN  topbn   botbn    sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+* The refresh carries the supply ripple of vcm_bias (vbn) into cmfb, whose sinks
+* need the gate ripple of the vbn sinks. Two 300 fF caps a phase give 3 uS at
+* 5.12 MHz against 0.45 uS for cmfb's 3.6 pF at 20 kHz; what the refresh misses
+* appears on the output common mode.
+XCAP  topap   botap    sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2  $ 300 fF
+XCAN  topan   botan    sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCBP  topbp   botbp    sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCBN  topbn   botbn    sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * Every switch is a plain transmission gate. The cmfb node and the cap plates
 * have no DC path, and a bootstrapped switch would pump its charge off them

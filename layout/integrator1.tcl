@@ -381,32 +381,32 @@ block tgate {
 
 # ---------------------------------------------------------------- ota1
 # The input pair is split into units of two fingers, crossed over two rows.
-set pa {p 10 0.5 2 foldn tail inp tail}
-set pb {p 10 0.5 2 foldp tail inn tail}
+set pa {p 15 0.5 2 foldn tail inp tail}
+set pb {p 15 0.5 2 foldp tail inn tail}
 block ota1 [list \
     {{} {
-        {n 1.25 4.2 20 vssa foldp vbn vssa}
-        {n 1.25 4.2 10 vssa foldp cmfb vssa}
+        {n 3.9 6 20 vssa foldp vbn vssa}
+        {n 3.9 6 10 vssa foldp cmfb vssa}
     }} \
     {{} {
-        {n 1.25 4.2 20 vssa foldn vbn vssa}
-        {n 1.25 4.2 10 vssa foldn cmfb vssa}
+        {n 3.9 6 20 vssa foldn vbn vssa}
+        {n 3.9 6 10 vssa foldn cmfb vssa}
     }} \
     {{} {
-        {n 4 1 6 foldp outp vcasn vssa}
-        {n 4 1 6 foldn outn vcasn vssa}
+        {n 12 1 6 foldp outp vcasn vssa}
+        {n 12 1 6 foldn outn vcasn vssa}
     }} \
     {{} {
-        {p 8 1 6 loadp outp vcasp vdda}
-        {p 4 1 6 vdda loadp vbp vdda}
-        {p 4 1 6 vdda loadn vbp vdda}
-        {p 8 1 6 loadn outn vcasp vdda}
+        {p 24 1 6 loadp outp vcasp vdda}
+        {p 12 1 6 vdda loadp vbp vdda}
+        {p 12 1 6 vdda loadn vbp vdda}
+        {p 24 1 6 loadn outn vcasp vdda}
     }} \
     [list {} [list $pa $pb $pa $pb $pa]] \
     [list {} [list $pb $pa $pb $pa $pb]] \
     {{} {
-        {p 4 1 24 vdda tail vbp vdda}
-        {p 4 1 24 vdda tail vbp vdda}
+        {p 12 1 24 vdda tail vbp vdda}
+        {p 12 1 24 vdda tail vbp vdda}
     }} \
 ] {inp vssa inn vbn vdda outp vbp outn vcasp cmfb vcasn} 1 vssa
 
@@ -429,10 +429,10 @@ block sc_cmfb [list \
     {{} {
         {c 8.5 cmfb outp}
         {c 8.5 cmfb outn}
-        {c 4.9 topap botap}
-        {c 4.9 topan botan}
-        {c 4.9 topbp botbp}
-        {c 4.9 topbn botbn}
+        {c 12.2 topap botap}
+        {c 12.2 topan botan}
+        {c 12.2 topbp botbp}
+        {c 12.2 topbn botbn}
     }} \
 ] {vdda vssa outp vddd outn vssd cmfb vcm_out vcm_bias p1 p1b p2 p2b}
 

@@ -14,6 +14,8 @@ module becnotch_model (
     input  real        vnoise,
     output logic       bit1,
     output logic       bit2,
+    output logic       zero1,
+    output logic       zero2,
     output real        x1,
     output real        r
 );
@@ -46,13 +48,14 @@ module becnotch_model (
 
     // ---------------------------------------------------------------- blocks
     real  u_held = 0.0;
-    logic q;
+    logic q, zero;
 
     integrator1_model #(.LOCAL_CLOCK(1'b0)) integrator (
         .phi1   (phi1),
         .phi2   (phi2),
         .rst    (rst),
         .d      (q),
+        .zero   (zero),
         .u_held (u_held),
         .x1     (x1)
     );
@@ -66,12 +69,15 @@ module becnotch_model (
     );
 
     comparator_model #(.LOCAL_CLOCK(1'b0)) comparator (
-        .phi1 (phi1),
-        .phi2 (phi2),
-        .r    (r),
-        .bit1 (bit1),
-        .bit2 (bit2),
-        .q    (q)
+        .phi1  (phi1),
+        .phi2  (phi2),
+        .r     (r),
+        .bit1  (bit1),
+        .bit2  (bit2),
+        .zero1 (zero1),
+        .zero2 (zero2),
+        .q     (q),
+        .zero  (zero)
     );
 
     // ---------------------------------------------------------------- trim DAC
@@ -88,8 +94,8 @@ module becnotch_model (
     // One process per edge runs integrator, resonator and comparator in
     // that order. Same-edge values go in as task arguments taken from the
     // block's own variables, because a port would show them one delta late.
-    // u_held and q are read before they change, so they carry the previous
-    // phase's sample and decision as the delaying integrator requires.
+    // u_held, q and zero are read before they change, so they carry the
+    // previous phase's sample and decision as the delaying integrator requires.
     task automatic end_of_phase(input int k);
         integrator.step(k);
         resonator.step(k, integrator.x1);

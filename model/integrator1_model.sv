@@ -10,6 +10,7 @@ module integrator1_model #(
     input  logic phi2,
     input  logic rst,
     input  logic d,
+    input  logic zero,
     input  real  u_held,
     output real  x1 = 0.0
 );
@@ -55,15 +56,19 @@ module integrator1_model #(
 
     // ---------------------------------------------------------------- end of phase k
     task automatic step(input int k);
-        real target, delta, tau, size, sense, t_lin;
+        real level, target, delta, tau, size, sense, t_lin;
 
         if (rst) begin
             x1 = 0.0;
             return;
         end
 
+        // The middle DAC level shorts the reference side of C1a or C1b and
+        // moves no reference charge, so neither capacitor's gain enters with it.
+        level  = zero ? 0.0 : (d ? 1.0 : -1.0);
+
         // distortion fitted on the extracted integrator over its output range
-        target = x1_pole * x1 + in_gain[k] * u_held - dac_gain[k] * vref * (d ? 1.0 : -1.0)
+        target = x1_pole * x1 + in_gain[k] * u_held - dac_gain[k] * vref * level
                  + x1_offset[k]
                  + x1_a2 * x1 * x1 + x1_a3 * x1 * x1 * x1
                  + in_a2 * u_held * u_held + in_a3 * u_held * u_held * u_held;

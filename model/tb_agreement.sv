@@ -24,6 +24,7 @@ module tb_agreement;
         .phi2   (phi2),
         .rst    (rst),
         .d      (d),
+        .zero   (1'b0),
         .u_held (u_held),
         .x1     (x1)
     );

@@ -18,6 +18,7 @@ module tb_model;
     int    cal_short_arg = 0;
     int    trim_arg      = 16;
     int    trim_half_arg = 0;
+    int    cmp_levels    = 2;
     real   amp           = 0.3;
     real   freq          = 2109.375;
     real   phase_deg     = 0.0;
@@ -55,7 +56,7 @@ module tb_model;
     logic [4:0] trim = 5'd16;
     real        vin    = 0.0;
     real        vnoise = 0.0;
-    logic       bit1, bit2;
+    logic       bit1, bit2, zero1, zero2;
     real        x1, r;
 
     becnotch_model dut (
@@ -69,6 +70,8 @@ module tb_model;
         .vnoise    (vnoise),
         .bit1      (bit1),
         .bit2      (bit2),
+        .zero1     (zero1),
+        .zero2     (zero2),
         .x1        (x1),
         .r         (r)
     );
@@ -110,10 +113,14 @@ module tb_model;
     int  written;
     real start, t_end;
 
+    // the decision is written as the number of comparators tripped
     task automatic write_sample(input int p);
-        logic decision;
+        logic decision, middle;
+        int   code;
         decision = (p % 2 == 0) ? bit1 : bit2;
-        $fdisplay(out_fd, "%0d %0d %.9e %.9e", p - reset_samples, decision, x1, r);
+        middle   = (p % 2 == 0) ? zero1 : zero2;
+        code     = cmp_levels == 3 ? (decision ? 2 : int'(middle)) : int'(decision);
+        $fdisplay(out_fd, "%0d %0d %.9e %.9e", p - reset_samples, code, x1, r);
         written++;
     endtask
 
@@ -123,6 +130,7 @@ module tb_model;
         cal_short_arg = int_arg("cal_short", 0, 0, 1);
         trim_arg      = int_arg("trim", 16, 0, 31);
         trim_half_arg = int_arg("trim_half", 0, 0, 1);
+        cmp_levels    = int_arg("cmp_levels", 2, 2, 3);
         amp           = real_arg("amp", 0.3);
         freq          = real_arg("freq", 2109.375);
         phase_deg     = real_arg("phase_deg", 0.0);

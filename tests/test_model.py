@@ -94,6 +94,21 @@ def test_input_gain_per_phase(images, tmp_path):
     np.testing.assert_allclose(gain[0::2], 0.4, atol=1e-6)
 
 
+def test_three_levels_set_density(images, tmp_path):
+    for dc in (0.15, -0.15):
+        _, codes, _, _ = run_model(images, tmp_path, amp=0.0, dc=dc, cmp_levels=3, cmp_threshold=0.06)
+        assert np.mean(codes[200:] - 1) == pytest.approx(dc / VREF, abs=0.01)
+
+
+def test_middle_level_moves_no_charge(images, tmp_path):
+    # thresholds beyond the output range hold the middle level throughout
+    dc = 0.12
+    _, codes, x1, _ = run_model(images, tmp_path, samples=20, amp=0.0, dc=dc, cmp_levels=3,
+                                cmp_threshold=10.0, dac_gain1=0.2, dac_gain2=0.5)
+    assert np.all(codes == 1)
+    np.testing.assert_allclose(np.diff(x1), dc / 3, atol=1e-9)
+
+
 # ---------------------------------------------------------------- plusargs and output
 @pytest.mark.parametrize("name, value", [
     ("in_gain1", "abc"),
@@ -102,6 +117,8 @@ def test_input_gain_per_phase(images, tmp_path):
     ("trim_lsb", "nan"),
     ("samples", "12q"),
     ("trim", "40"),
+    ("cmp_levels", "4"),
+    ("cmp_threshold", "-0.1"),
 ])
 def test_garbled_plusarg_fails(images, tmp_path, name, value):
     with pytest.raises(RuntimeError, match=name):

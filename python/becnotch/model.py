@@ -67,7 +67,11 @@ def run(image, params, out_path, timeout_s=None):
 
 
 def read_output(path):
-    """Columns of a bench output: (n, bit, x1, r) or (n, x1)."""
+    """Columns of a bench output: (n, code, x1, r) or (n, x1).
+
+    The code counts the comparators tripped: the bit of the 1-bit quantiser,
+    or 0, 1 and 2 for the three levels.
+    """
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -91,7 +95,7 @@ def read_output(path):
         raise RuntimeError(f"{path}: sample numbers are not 0, 1, 2, ...")
     if data.shape[1] == 2:
         return index, data[:, 1]
-    bits = data[:, 1].astype(int)
-    if not np.all((bits == 0) | (bits == 1)):
-        raise RuntimeError(f"{path}: decisions other than 0 and 1")
-    return index, bits, data[:, 2], data[:, 3]
+    codes = data[:, 1].astype(int)
+    if not np.all(np.isin(codes, (0, 1, 2))) or not np.array_equal(codes, data[:, 1]):
+        raise RuntimeError(f"{path}: decisions other than 0, 1 and 2")
+    return index, codes, data[:, 2], data[:, 3]

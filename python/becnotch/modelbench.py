@@ -2,6 +2,7 @@
 # modelbench.py -- modulator, resonator and model command benches
 # ------------------------------------------------------------------------------
 import argparse
+import pickle
 import re
 import sys
 import time
@@ -344,8 +345,12 @@ def model_sndr(images, params, folder, name, amp, phase_deg, noise_path=None):
     run.update(samples=RECORD, amp=amp, freq=TONE_BIN * FS / RECORD, phase_deg=phase_deg)
     if noise_path is not None:
         run["noise_file"] = noise_path
-    _, bits, x1, r = model.run(images.tb_model, run, Path(folder) / f"{name}.txt")
-    return spectrum.sndr_db(bits, TONE_BIN, BAND_BINS), np.max(np.abs(x1)), np.max(np.abs(r))
+    _, codes, x1, r = model.run(images.tb_model, run, Path(folder) / f"{name}.txt")
+    if run.get("cmp_levels", 2) == 3:
+        sndr = spectrum.waveform_sndr_db(codes - 1.0, TONE_BIN, BAND_BINS)
+    else:
+        sndr = spectrum.sndr_db(codes, TONE_BIN, BAND_BINS)
+    return sndr, np.max(np.abs(x1)), np.max(np.abs(r))
 
 
 def amplitude(dbfs):
@@ -550,6 +555,9 @@ def bench_modulator(corner, folder, dbfs, delta):
     log(f"transistor modulator in {time.time() - start:.0f} s")
 
     fitted = fit_blocks(corner, folder)
+    # full-precision fits for the stretch study, which reruns the model on them
+    with open(folder / "fitted.pkl", "wb") as handle:
+        pickle.dump(fitted, handle)
     images = model.compile(folder / "model")
     params = model_params(fitted)
 
