@@ -182,115 +182,115 @@ The table below gives each row of the specification and of the project with its 
      - From
    * - function_tt
      - max 5 %FS
-     - 0.01405
+     - 0.5426
      -
      -
      -
-     - 0.01405 (tt)
+     - 0.5426 (tt)
      - transistors, first integrator extracted
    * - function
      - max 5 %FS
-     - 0.01405
-     - 0.02205
-     - 0.02852
-     - 0.009869
-     - 0.02852 (ss_cold)
+     - 0.5426
+     - 0.5337
+     - 0.0281
+     - 0.5463
+     - 0.5463 (ff_cold)
      - transistors, first integrator extracted
    * - supply_current
      - max 1200 uA
-     - 646.1
+     - 652.4
      -
      -
      -
-     - 646.1 (tt)
+     - 652.4 (tt)
      - transistors, first integrator extracted
    * - startup
      - max 20 us
-     - 8.763
-     - 9.35
-     - 9.225
-     - 8.328
-     - 9.35 (ss_hot)
+     - 8.001
+     - 8.149
+     - 8.462
+     - 8.036
+     - 8.462 (ss_cold)
      - schematic
    * - phase_margin_integrator
      - min 55 deg
-     - 84.77
-     - 88.14
-     - 82.16
-     - 80.51
-     - 80.51 (ff_cold)
+     - 76.41
+     - 76.96
+     - 67.2
+     - 69.9
+     - 67.2 (ss_cold)
      - extracted
    * - phase_margin_resonator
      - min 55 deg
-     - 78.25
-     - 79.55
-     - 77.47
-     - 76.1
-     - 76.1 (ff_cold)
+     - 68.09
+     - 70.4
+     - 65.3
+     - 64.03
+     - 64.03 (ff_cold)
      - schematic
    * - settling
      - max 0.2 %
-     - 0.1335
-     - 0.1502
-     - 0.1305
-     - 0.133
-     - 0.1502 (ss_hot)
+     - 0.1035
+     - 0.1106
+     - 0.1481
+     - 0.09872
+     - 0.1481 (ss_cold)
      - extracted
    * - supply_rejection
      - min 50 dB
-     - 59.68 to 63.82 (30 samples)
+     - 82.24 to 91.26 (30 samples)
      -
      -
      -
-     - 59.68 (tt sample 1)
+     - 82.24 (tt sample 16)
      - extracted
    * - supply_rejection_stretch (stretch)
      - min 60 dB
-     - 59.68 to 63.82 (30 samples)
+     - 82.24 to 91.26 (30 samples)
      -
      -
      -
-     - 59.68 (tt sample 1)
+     - 82.24 (tt sample 16)
      - extracted
    * - sndr
      - min 74 dB
-     - 74.58
-     - 74.4
-     - 75.06
-     - 74.5
-     - 74.4 (ss_hot)
+     - 74.44
+     - 74.11
+     - 75.02
+     - 75.09
+     - 74.11 (ss_hot)
      - model (fitted at the corner, first integrator extracted)
    * - sndr_stretch (stretch)
      - min 80 dB
-     - 74.58
-     - 74.4
-     - 75.06
-     - 74.5
-     - 74.4 (ss_hot)
+     - 74.44
+     - 74.11
+     - 75.02
+     - 75.09
+     - 74.11 (ss_hot)
      - model (fitted at the corner, first integrator extracted)
    * - mismatch_folding
      - max 3 dB
-     - 1.208
-     - 1.88
-     - 0.9444
-     - -0.1363
-     - 1.88 (ss_hot)
+     - -0.3605
+     - 2.832
+     - 1.47
+     - 0.08479
+     - 2.832 (ss_hot)
      - model (fitted at the corner, first integrator extracted)
    * - offset_after_calibration
      - max 1.5 mV
-     - 0.02271 to 0.902 (20 samples)
+     - 0.01668 to 0.7369 (20 samples)
      -
      -
      -
-     - 0.902 (tt sample 20)
+     - 0.7369 (tt sample 14)
      - model and cal_ctrl, offsets from transistors (extracted)
    * - model_agreement
      - max 3 %FS
-     - 0.2132
-     - 0.2239
-     - 0.121
-     - 0.14
-     - 0.2239 (ss_hot)
+     - 0.283
+     - 0.2328
+     - 0.2179
+     - 0.3587
+     - 0.3587 (ff_cold)
      - model against extracted
    * - logic_bench
      - max 0 count
@@ -326,19 +326,19 @@ The table below gives each row of the specification and of the project with its 
      - routed layout
    * - swing_x1
      - max 0.6 V
-     - 0.3983
-     - 0.3656
-     - 0.383
-     - 0.411
-     - 0.411 (ff_cold)
+     - 0.3933
+     - 0.3825
+     - 0.4185
+     - 0.3964
+     - 0.4185 (ss_cold)
      - transistors, first integrator extracted
    * - swing_resonator
      - max 0.7 V
-     - 0.4045
-     - 0.4358
-     - 0.4822
-     - 0.3248
-     - 0.4822 (ss_cold)
+     - 0.3288
+     - 0.351
+     - 0.4439
+     - 0.351
+     - 0.4439 (ss_cold)
      - transistors, first integrator extracted
    * - decision_errors
      - max 0 count
@@ -348,75 +348,99 @@ The table below gives each row of the specification and of the project with its 
      - 0
      - 0 (tt)
      - transistors, first integrator extracted
+   * - ota1_headroom
+     - min 0.05 V
+     - 0.1102
+     - 0.07103
+     - 0.09703
+     - 0.1077
+     - 0.07103 (ss_hot)
+     - transistors, first integrator extracted
+   * - supply_rejection_nominal
+     - min 50 dB
+     - 86.2
+     - 83.07
+     - 83.36
+     - 85.97
+     - 83.07 (ss_hot)
+     - transistors, first integrator extracted
+   * - supply_rejection_cm
+     - min 40 dB
+     - 50.6
+     - 48.63
+     - 44.92
+     - 53.21
+     - 44.92 (ss_cold)
+     - transistors, first integrator extracted
    * - cmfb_recovery
      - max 50 mV
-     - 17.28
-     - 13.61
-     - 18.64
-     - 20.92
-     - 20.92 (ff_cold)
+     - 11.75
+     - 11.86
+     - 22.24
+     - 13.25
+     - 22.24 (ss_cold)
      - transistors, first integrator extracted
    * - resonator_w
      - min 0.776, max 0.824 ratio
-     - 0.7997
-     - 0.8004
-     - 0.8003
-     - 0.799
-     - 0.799 (ff_cold)
+     - 0.7998
+     - 0.8006
+     - 0.7991
+     - 0.7991
+     - 0.7991 (ff_cold)
      - schematic
    * - resonator_w_large
      - min 0.776, max 0.824 ratio
-     - 0.7997
-     - 0.8003
+     - 0.7998
+     - 0.8006
      - 0.8005
-     - 0.799
-     - 0.799 (ff_cold)
+     - 0.7991
+     - 0.7991 (ff_cold)
      - schematic
    * - resonator_c2
      - min 0.504, max 0.536 ratio
-     - 0.5183
-     - 0.5204
+     - 0.5184
      - 0.5206
-     - 0.5155
-     - 0.5155 (ff_cold)
+     - 0.5198
+     - 0.515
+     - 0.515 (ff_cold)
      - schematic
    * - resonator_c2_large
      - min 0.504, max 0.536 ratio
      - 0.5183
-     - 0.5198
-     - 0.5207
-     - 0.5156
-     - 0.5156 (ff_cold)
+     - 0.5206
+     - 0.5208
+     - 0.515
+     - 0.515 (ff_cold)
      - schematic
    * - resonator_c2_a
      - min 0.504, max 0.536 ratio
-     - 0.5191
-     - 0.5216
-     - 0.5209
-     - 0.5166
-     - 0.5166 (ff_cold)
+     - 0.5193
+     - 0.5215
+     - 0.5208
+     - 0.5163
+     - 0.5163 (ff_cold)
      - schematic, fitted for the model
    * - resonator_c2_b
      - min 0.504, max 0.536 ratio
-     - 0.5191
-     - 0.5211
-     - 0.5208
+     - 0.5192
+     - 0.5212
+     - 0.5198
      - 0.5165
      - 0.5165 (ff_cold)
      - schematic, fitted for the model
    * - resonator_w_a
      - min 0.776, max 0.824 ratio
-     - 0.7998
-     - 0.8002
+     - 0.7999
      - 0.8007
+     - 0.7998
      - 0.799
      - 0.799 (ff_cold)
      - schematic, fitted for the model
    * - resonator_w_b
      - min 0.776, max 0.824 ratio
      - 0.7998
-     - 0.8003
-     - 0.8006
+     - 0.8005
+     - 0.8001
      - 0.7991
      - 0.7991 (ff_cold)
      - schematic, fitted for the model
@@ -430,56 +454,56 @@ The table below gives each row of the specification and of the project with its 
      - transistors, first integrator extracted
    * - trim_lsb
      - min 0.8, max 1.3 mV
-     - 0.9748
-     - 0.9897
-     - 0.9814
-     - 0.9582
-     - 0.9582 (ff_cold)
+     - 0.973
+     - 0.9882
+     - 0.9783
+     - 0.96
+     - 0.96 (ff_cold)
      - transistors, first integrator extracted
    * - offset_before_trim
      - max 12 mV
-     - 0.02271 to 2.614 (20 samples)
+     - 0.05172 to 3.189 (20 samples)
      -
      -
      -
-     - 2.614 (tt sample 19)
+     - 3.189 (tt sample 19)
      - extracted
    * - offset_systematic
      - max 4 mV
-     - 0.131
-     - 0.167
-     - 0.161
-     - 0.1224
-     - 0.167 (ss_hot)
+     - 0.1259
+     - 0.1609
+     - 0.1358
+     - 0.1615
+     - 0.1615 (ff_cold)
      - extracted
    * - loop_agreement
      - max 10 %
-     - 8.181
-     - 1.667
-     - 2.723
-     - 8.757
-     - 8.757 (ff_cold)
+     - 5.029
+     - 10.55
+     - 4.666
+     - 4.94
+     - 10.55 (ss_hot)
      - model against transistors, first integrator extracted
    * - model_swing_x1
      - max 0.6 V
-     - 0.3998
-     - 0.2889
-     - 0.2963
-     - 0.2976
-     - 0.3998 (tt)
+     - 0.2888
+     - 0.2888
+     - 0.2977
+     - 0.2958
+     - 0.2977 (ss_cold)
      - model (fitted at the corner, first integrator extracted)
    * - model_swing_resonator
      - max 0.7 V
-     - 0.3733
-     - 0.3329
-     - 0.3262
-     - 0.3239
-     - 0.3733 (tt)
+     - 0.3273
+     - 0.3158
+     - 0.3227
+     - 0.3226
+     - 0.3273 (tt)
      - model (fitted at the corner, first integrator extracted)
 
 .. results table end
 
-The SNDR budget below is printed by the modulator bench of the same run, in-band at -6 dBFS and referred to the input (V^2). The quantisation term is that of signal phase 0 without circuit noise, and the SNDR row judges the worst of 12 signal phases, each with its own noise record, so the budget's SNDR lies above the row's figure.
+The SNDR budget below is printed by the modulator bench of the same run, in-band at -6 dBFS and referred to the input (V^2). The quantisation term is that of signal phase 0 without circuit noise, and the SNDR row judges the worst of 12 signal phases, each with its own noise record, so the budget's SNDR and the row's figure differ by the spread between phases. The distortion terms at ss_cold and ff_cold come with fit residuals of 58 and 31 uV rms, against 6 and 7 uV at ss_hot and tt, and may hold some settling error that the fit takes as distortion.
 
 .. list-table:: SNDR budget of the model
    :header-rows: 1
@@ -490,55 +514,55 @@ The SNDR budget below is printed by the modulator bench of the same run, in-band
      - ss_cold
      - ff_cold
    * - quantisation with 0.5 % mismatch, phase 0
-     - 11.38e-10
-     - 10.56e-10
-     - 12.31e-10
-     - 9.19e-10
+     - 8.82e-10
+     - 11.90e-10
+     - 10.90e-10
+     - 10.72e-10
    * - kT/C of C1
      - 1.30e-10
      - 1.37e-10
      - 0.89e-10
      - 1.14e-10
    * - ota1, white and flicker
-     - 1.06e-10
-     - 1.17e-10
-     - 0.82e-10
-     - 0.87e-10
+     - 0.93e-10
+     - 1.08e-10
+     - 0.74e-10
+     - 0.74e-10
    * - trim DAC at code 16
      - 0.26e-10
      - 0.26e-10
      - 0.27e-10
      - 0.28e-10
    * - bias and references
-     - 0.011e-10
-     - 0.009e-10
-     - 0.010e-10
-     - 0.012e-10
+     - 0.006e-10
+     - 0.005e-10
+     - 0.005e-10
+     - 0.007e-10
    * - resonator and comparator, through the loop
      - 0.0005e-10
      - 0.0007e-10
      - 0.0004e-10
      - 0.0004e-10
    * - first-integrator distortion
-     - 0.16e-10
-     - 0.07e-10
-     - 0.11e-10
-     - 0.57e-10
+     - 0.75e-10
+     - 0.54e-10
+     - 3.57e-10
+     - 3.06e-10
    * - total
-     - 14.18e-10
-     - 13.44e-10
-     - 14.41e-10
      - 12.07e-10
+     - 15.16e-10
+     - 16.37e-10
+     - 15.95e-10
    * - SNDR of the total (dB)
-     - 75.04
-     - 75.27
-     - 74.97
-     - 75.73
+     - 75.74
+     - 74.74
+     - 74.41
+     - 74.53
    * - SNDR, mean and worst of 12 signal phases (dB)
-     - 75.36, 74.58
-     - 75.33, 74.40
-     - 75.65, 75.06
-     - 75.76, 74.50
+     - 75.51, 74.44
+     - 75.60, 74.11
+     - 75.76, 75.02
+     - 75.74, 75.09
 
 6. Plots
 --------
@@ -563,7 +587,7 @@ The plots are written by doc/plots.py from the run folders of the same sign-off 
 
 .. figure:: integrator1_layout.png
 
-   The drawn first integrator, 569 um by 452 um.
+   The drawn first integrator, 570 um by 501 um.
 
 7. Verification
 ---------------
@@ -573,7 +597,7 @@ Every figure of section 5 comes from one run of `signoff run signoff/becnotch.to
 7.1 Run
 ~~~~~~~
 
-The figures of section 5 and the plots of section 6 come from `signoff run signoff/becnotch.toml` of commit d983b09 on an 8-core machine, on the first integrator drawn by `make layout`, whose sources have not changed since b3843c9. The rows whose benches did not change since the CI run of commit b3843c9 (a clean clone with an empty HOME) give its figures to the last digit. integrator1 was not rerun with them, and nothing that its configuration reads has changed since that CI run, whose verdict is given for it. The verdicts are given below.
+The figures of section 5 and the plots of section 6 come from `signoff run signoff/becnotch.toml` of commit e0259ef on an 8-core machine, on the first integrator drawn by `make layout` of the same commit. The run printed SIGNOFF FAIL for one row, loop_agreement at ss_hot (10.55 % against 10 %), which signoff/pending lists since, so the configuration's verdict with that list is SIGNOFF OPEN. integrator1 was not rerun by hand; CI runs it on the same drawing. The verdicts are given below.
 
 .. list-table:: Verdicts of the sign-off run
    :header-rows: 1
@@ -585,17 +609,17 @@ The figures of section 5 and the plots of section 6 come from `signoff run signo
      - lock (limits equal to the locked copy)
      - pass
    * - becnotch
-     - spec (35 rows at their corners and samples)
-     - pass, 35 of 35, 1456 s
+     - spec (38 rows at their corners and samples)
+     - 37 of 38, 2186 s; loop_agreement missed at ss_hot and listed in signoff/pending
    * - becnotch
      - faults (startup_pulldown_open, feedforward_uncrossed, trim_outputs_swapped, c2b_phases_swapped, count_window_short)
-     - pass, 5 of 5 caught, 467 s
+     - pass, 5 of 5 caught, 653 s
    * - becnotch
      - whole configuration
-     - SIGNOFF PASS
+     - SIGNOFF FAIL as run, SIGNOFF OPEN with loop_agreement listed in signoff/pending
    * - integrator1
      - DRC, LVS, extraction, settling on the extracted netlist, the layout fault c1a_top_plate_on_c1b
-     - SIGNOFF PASS (CI run of b3843c9)
+     - not run by hand; CI runs it
 
 flow/flow.sh in the same run gave the timing below for the routed cal_ctrl, with parasitics from the flow's extraction and a 5 % derate. The setup figure is set by the 10 ns bound on the release of rst_n, and every other path has more than 185 ns of setup slack.
 
@@ -615,10 +639,10 @@ flow/flow.sh in the same run gave the timing below for the routed cal_ctrl, with
 7.2 Open items
 ~~~~~~~~~~~~~~
 
-One item stays listed in signoff/pending. Outside the signed-off corners, at 1.62 V with low resistors and capacitors, the settling error of the extracted first integrator is 0.353 % at ss and 85 C and 0.304 % at ff and 85 C (limit 0.2 %), and the supply rejection without mismatch is 49.7, 43 and 48 dB at three such crossings (limit 50 dB). Three attempts on the bias and the OTAs are recorded in the design notes (section 3), and none meets every crossing. On the extracted integrator the best figures are 0.220 % and 0.172 % of settling error and 50.1, 46.0 and 55.6 dB of supply rejection, each from one of the attempts. Wider current-source units in both OTAs bring the settling error on the schematic to 0.139 % and 0.096 %, but they need ota1 drawn anew, and the layout's coupling would still add about 0.1 %. The crossings are not signed-off corners, and no row of the specification is judged there.
+Two items stay listed in signoff/pending. loop_agreement misses its 10 % at ss_hot with 10.55 %, from the rms of the resonator output in the half-scale segment (transistors 0.152 V, model 0.136 V). There both loops settle into patterns of density 0.5000 whose phase against the two accumulators depends on history, and the model alone spans 0.128 to 0.153 V with the input step moved by -4 to +4 phases (design notes, 1.21). Outside the signed-off corners, at ss, -40 C and 1.62 V with low resistors and capacitors, the output common mode of the first integrator rejects the supply by 39.0 dB against the supply_rejection_cm row's 40 dB. Settling (0.165 % at most, extracted) and the differential supply rejection (73.3 dB at least) are met at every crossing (design notes, section 3).
 
-The two stretch rows are missed and printed only. sndr_stretch (80 dB) has 74.4 to 75.1 dB on the model at the worst signal phase, and supply_rejection_stretch (60 dB) has 59.7 dB in the worst of its 30 samples.
+sndr_stretch (80 dB) is missed and printed only, with 74.1 to 75.1 dB on the model at the worst signal phase. Its analysis and three attempts on the model are in the design notes (section 3.5). The best, a 3-level quantiser with ota1's flicker chopped, reaches 80.0 to 80.2 dB in the mean of 12 phases and 79.5 to 79.7 dB at the worst. supply_rejection_stretch (60 dB) is met, with 82.2 dB in the worst of its 30 samples.
 
-Three runs stay outside CI, and their last runs are recorded in the design notes: the 20 mismatch samples of the trim DAC through the top level (`make mc`, 0.941 to 1.013 mV per LSB at tt), the crossings (`make crossings`) and the power-up from a supply ramp (`make powerup`). The crossings and the trim DAC samples ran on the drawn first integrator, with the analog cells and layout of this revision, before KLU was set in the transient decks and before the modulator deck started its trim reference settled. The power-up ran on the schematic of an earlier revision. The tgate and trim_dac block benches have no row, so CI does not run them.
+Four runs stay outside CI, and their last runs are recorded in the design notes: the 20 mismatch samples of the trim DAC through the top level (`make mc`, 0.941 to 1.013 mV per LSB at tt, on an earlier revision of the cells), the crossings (`make crossings`, on the schematic and on the extracted integrator of this revision), the stretch study (`make stretch`, on the fits of the run above) and the power-up from a supply ramp (`make powerup`, on the schematic of an earlier revision). The tgate and trim_dac block benches have no row, so CI does not run them.
 
-Some points are known and not mended. The comparator's offset and hysteresis enter the model resolved to 0.1 mV. The sndr row is met at its worst signal phase with 0.40 dB of margin at ss_hot, with every term of the noise budget and the first integrator's distortion in the model. A re-tuned P(z) gained too little to be taken (design notes, 2.7). The resonator's distortion is not modelled, because its fit residual lies below its own noise. The sign-off of d983b09 took 164 bench-minutes on becnotch at four corners, faults included, against a budget of 130, and the last clean-clone CI (b3843c9) 38.5 minutes of wall time, against an aim of 30.
+Some points are known and not mended. The comparator's offset and hysteresis enter the model resolved to 0.1 mV. The sndr row is met at its worst signal phase with 0.11 dB of margin at ss_hot, where the mean of the 12 phases is 75.60 dB, with every term of the noise budget and the first integrator's distortion in the model. mismatch_folding reads 2.83 dB at ss_hot against its 3 dB, from one noise record. The function row reads 0.54 %FS at three corners, one decision in one segment of 90 master cycles. A re-tuned P(z) gained too little to be taken (design notes, 2.7). The resonator's distortion is not modelled, because its fit residual lies below its own noise. The sign-off run of e0259ef shared the machine with other runs, so its 276 bench-minutes are not comparable with the budget of 130; the last clean-clone CI figures are those of the README.

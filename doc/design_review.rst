@@ -172,8 +172,8 @@ The plan was reviewed before circuit design, and again after the first circuit w
    * - M4
      - Low resistors and capacitors at 1.62 V raise the bias current 1.6 times and take the ota1 loads out of saturation, so settling and supply rejection miss at two and three crossings outside the signed-off corners
      - medium
-     - Open after three recorded attempts (re-centred cascode gates, a diffusion resistor in the beta multiplier, wider current-source units): none meets every crossing, and the last needs ota1 drawn anew
-     - `make crossings` (design notes, section 3); listed in signoff/pending
+     - Current-source units of both OTAs and the bias three times wider, cascode gates re-centred, the beta-multiplier core widened; settling and differential supply rejection now met at every crossing (design notes, 3.2)
+     - `make crossings` on the schematic and on the extracted integrator; ota1_headroom row; the common-mode rejection at ss_cold_plow (39.0 dB against 40) is listed in signoff/pending
    * - S1 (signed-off)
      - The sndr row read one signal phase, 0.64 dB above its limit at the worst phase, and the model left out the trim DAC, bias, reference and distortion terms of the noise budget
      - high
@@ -187,8 +187,8 @@ The plan was reviewed before circuit design, and again after the first circuit w
    * - S3 (signed-off)
      - The common-mode supply rejection is 19.5 dB, so the differential figure rests on symmetry and mismatch, and only tt is held
      - high
-     - Pending: find and cut the path while ota1 is resized
-     - Pending: supply_rejection_nominal and supply_rejection_cm rows at every corner
+     - The beta-multiplier core left saturation and followed the supply, 50 fF refresh caps could not carry vbn's ripple to cmfb, and the frozen bench left the refresh out; the core is wider, the refresh caps 300 fF, and the bench puts the refresh in as its average conductance (design notes, 3.3)
+     - supply_rejection_nominal and supply_rejection_cm rows at every corner on the extracted integrator
    * - S4 (signed-off)
      - The resonator's wire loads are the first estimates, 10 and 20 fF against 89 and 195 fF extracted on the integrator
      - medium
@@ -202,8 +202,8 @@ The plan was reviewed before circuit design, and again after the first circuit w
    * - S6 (signed-off)
      - ss and ff at 85 C and 1.62 V with low passives miss settling and supply rejection
      - high
-     - As M4; ota1 margins over 0.6 to 1.7 times the bias current, then a fifth locked corner
-     - `make crossings`; listed in signoff/pending as crossings_low_passives
+     - As M4; ota1 keeps 50 mV of margin over 0.6 to 1.7 times the bias current at every corner and crossing. Pending: the fifth locked corner after the redraw
+     - ota1_headroom row; `make crossings`; crossings_low_passives in signoff/pending for the common-mode miss at ss_cold_plow
    * - L1 (signed-off)
      - layout/integrator1.tcl is a general row placer and channel router of 534 lines
      - medium
@@ -237,5 +237,5 @@ The plan was reviewed before circuit design, and again after the first circuit w
    * - P1 (signed-off)
      - The plan's 77.7 dB at 0.5 % mismatch is the best phase (mean 76.5 dB), and 80 dB lies beyond any NTF of this form
      - for the plan
-     - Every term measured. A re-tuned P(z) (c2/w 0.68 on the bound of 1.5) gained 0.16 dB in the mean at the worst corner with every term in, below the 0.3 dB that would pay, and was not taken (design notes, 2.7). Pending: a quieter ota1; the stretch row's analysis with three attempts
-     - sndr row at the worst phase; sndr_stretch printed
+     - Every term measured. A re-tuned P(z) (c2/w 0.68 on the bound of 1.5) gained 0.16 dB in the mean at the worst corner with every term in, below the 0.3 dB that would pay, and was not taken (design notes, 2.7). ota1's flicker halved by longer sinks and a larger pair. The stretch row's analysis and three attempts on the model (re-tuned P(z), quieter ota1 with its flicker chopped, 3-level quantiser) are recorded; the best, 3 levels with the flicker chopped, reaches 80.0 to 80.2 dB in the mean and 79.5 to 79.7 dB at the worst phase (design notes, 3.5)
+     - sndr row at the worst phase; sndr_stretch printed; `make stretch`
