@@ -597,7 +597,7 @@ Every figure of section 5 comes from one run of `signoff run signoff/becnotch.to
 7.1 Run
 ~~~~~~~
 
-The figures of section 5 and the plots of section 6 come from `signoff run signoff/becnotch.toml` of commit e0259ef on an 8-core machine, on the first integrator drawn by `make layout` of the same commit. The run printed SIGNOFF FAIL for one row, loop_agreement at ss_hot (10.55 % against 10 %), which signoff/pending lists since, so the configuration's verdict with that list is SIGNOFF OPEN. integrator1 was not rerun by hand; CI runs it on the same drawing. The verdicts are given below.
+The figures of section 5 and the plots of section 6 come from `signoff run signoff/becnotch.toml` of commit e0259ef on an 8-core machine, on the first integrator drawn by `make layout` of the same commit. The run printed SIGNOFF FAIL for one row, loop_agreement at ss_hot (10.55 % against 10 %), which signoff/pending lists since, so the configuration's verdict with that list is SIGNOFF OPEN. The clean-clone CI run of 8f61387 gave the same figures, SIGNOFF OPEN for becnotch and SIGNOFF PASS for integrator1. The verdicts are given below.
 
 .. list-table:: Verdicts of the sign-off run
    :header-rows: 1
@@ -619,7 +619,7 @@ The figures of section 5 and the plots of section 6 come from `signoff run signo
      - SIGNOFF FAIL as run, SIGNOFF OPEN with loop_agreement listed in signoff/pending
    * - integrator1
      - DRC, LVS, extraction, settling on the extracted netlist, the layout fault c1a_top_plate_on_c1b
-     - not run by hand; CI runs it
+     - SIGNOFF PASS (clean-clone CI run of 8f61387)
 
 flow/flow.sh in the same run gave the timing below for the routed cal_ctrl, with parasitics from the flow's extraction and a 5 % derate. The setup figure is set by the 10 ns bound on the release of rst_n, and every other path has more than 185 ns of setup slack.
 
@@ -639,10 +639,10 @@ flow/flow.sh in the same run gave the timing below for the routed cal_ctrl, with
 7.2 Open items
 ~~~~~~~~~~~~~~
 
-Two items stay listed in signoff/pending. loop_agreement misses its 10 % at ss_hot with 10.55 %, from the rms of the resonator output in the half-scale segment (transistors 0.152 V, model 0.136 V). There both loops settle into patterns of density 0.5000 whose phase against the two accumulators depends on history, and the model alone spans 0.128 to 0.153 V with the input step moved by -4 to +4 phases (design notes, 1.21). Outside the signed-off corners, at ss, -40 C and 1.62 V with low resistors and capacitors, the output common mode of the first integrator rejects the supply by 39.0 dB against the supply_rejection_cm row's 40 dB. Settling (0.165 % at most, extracted) and the differential supply rejection (73.3 dB at least) are met at every crossing (design notes, section 3).
+Two items stay listed in signoff/pending. loop_agreement misses its 10 % at ss_hot with 10.55 %, from the rms of the resonator output in the half-scale segment (transistors 0.152 V, model 0.136 V). There both loops settle into patterns of density 0.5000 whose phase against the two accumulators depends on history, and the model alone spans 0.128 to 0.153 V with the input step moved by -4 to +4 phases (design notes, 1.21). Outside the signed-off corners, at ss, -40 C and 1.62 V with low resistors and capacitors, the output common mode of the first integrator rejects the supply by 39.0 dB against the supply_rejection_cm row's 40 dB, and clocked runs of the schematic give 35.0 to 38.7 dB at the three low-passive crossings, 3 to 8 dB below the psrr bench. Settling (0.165 % at most, extracted) and the differential supply rejection (73.3 dB at least) are met at every crossing (design notes, section 3).
 
 sndr_stretch (80 dB) is missed and printed only, with 74.1 to 75.1 dB on the model at the worst signal phase. Its analysis and three attempts on the model are in the design notes (section 3.5). The best, a 3-level quantiser with ota1's flicker chopped, reaches 80.0 to 80.2 dB in the mean of 12 phases and 79.5 to 79.7 dB at the worst. supply_rejection_stretch (60 dB) is met, with 82.2 dB in the worst of its 30 samples.
 
 Four runs stay outside CI, and their last runs are recorded in the design notes: the 20 mismatch samples of the trim DAC through the top level (`make mc`, 0.941 to 1.013 mV per LSB at tt, on an earlier revision of the cells), the crossings (`make crossings`, on the schematic and on the extracted integrator of this revision), the stretch study (`make stretch`, on the fits of the run above) and the power-up from a supply ramp (`make powerup`, on the schematic of an earlier revision). The tgate and trim_dac block benches have no row, so CI does not run them.
 
-Some points are known and not mended. The comparator's offset and hysteresis enter the model resolved to 0.1 mV. The sndr row is met at its worst signal phase with 0.11 dB of margin at ss_hot, where the mean of the 12 phases is 75.60 dB, with every term of the noise budget and the first integrator's distortion in the model. mismatch_folding reads 2.83 dB at ss_hot against its 3 dB, from one noise record. The function row reads 0.54 %FS at three corners, one decision in one segment of 90 master cycles. A re-tuned P(z) gained too little to be taken (design notes, 2.7). The resonator's distortion is not modelled, because its fit residual lies below its own noise. The sign-off run of e0259ef shared the machine with other runs, so its 276 bench-minutes are not comparable with the budget of 130; the last clean-clone CI figures are those of the README.
+Some points are known and not mended. The comparator's offset and hysteresis enter the model resolved to 0.1 mV. The sndr row is met at its worst signal phase with 0.11 dB of margin at ss_hot, where the mean of the 12 phases is 75.60 dB, with every term of the noise budget and the first integrator's distortion in the model. mismatch_folding reads 2.83 dB at ss_hot against its 3 dB, from one noise record. The function row reads 0.54 %FS at three corners, one decision in one segment of 90 master cycles. A re-tuned P(z) gained too little to be taken (design notes, 2.7). The resonator's distortion is not modelled, because its fit residual lies below its own noise. The clean-clone CI run of 8f61387 took 267 bench-minutes against a budget of 130, and 48 minutes of wall time on 8 cores. Its transient decks run about 1.5 times longer than before the OTAs and the bias were resized, for a cause not traced yet.

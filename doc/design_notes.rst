@@ -899,7 +899,7 @@ The sink gate and the cascode gates still come from the bias's own copies of eac
      - 490
      - 125
 
-Before the change the loads and the NMOS cascodes went 25 and 21 mV into triode at ss_hot_plow's own current (ota1 alone on the schematic), and the tail, the loads and the NMOS cascodes had -2 to -69 mV at 1.7 times the current. The corners' own currents now span 0.65 to 1.60 times the nominal (ss_cold to ss_hot_plow). The settling error on the schematic is 0.055 to 0.099 % at the five crossings, below the 0.15 % that leaves the drawn block room, and the drawn integrator gives 0.103 to 0.165 %. The DC gain of pm_integrator at ss_hot_plow (extracted) rose from 65.2 to 78.1 dB.
+Before the change the loads and the NMOS cascodes went 25 and 21 mV into triode at ss_hot_plow's own current (ota1 alone on the schematic), and the tail, the loads and the NMOS cascodes had -2 to -69 mV at 1.7 times the current. The corners' own currents now span 0.65 to 1.60 times the nominal (ss_cold to ss_hot_plow). The settling error on the schematic is 0.055 to 0.099 % at the five crossings, below the 0.15 % that leaves the drawn block room, and the drawn integrator gives 0.103 to 0.165 %. The DC gain of pm_integrator at ss_hot_plow (extracted) rose from 65.2 to 78.1 dB. At ss_hot the settle bench's operating point converges only through ngspice's transient fallback, which the sign-off notes. In scratch runs with R4 of 120 squares it converged directly, and 115 squares stays until the next revision reruns the corners.
 
 The change costs no current: every unit carries its 5 uA as before, and the bias core's current at tt is unchanged. It costs area. The gate area of ota1 grows from 799 to 2706 um2 (tail 576, pair 150, sinks 1404, cascodes and loads 576), and the drawn ota1 from 166.6 x 101.4 um to 220.6 x 148.7 um; the integrator grows from 570 x 453 to 570 x 501 um. ota2 takes the same units. The larger gate capacitance lowers ota1's second pole, and the phase margin of pm_integrator falls by 8 to 15 degrees, to 67 to 77 degrees at the signed-off corners (61.6 degrees at ss_cold_plow on the schematic).
 
@@ -912,7 +912,9 @@ The review's run of benches/psrr.sp at tt gave 19.5 dB of common-mode supply rej
 2. The CMFB refresh is the path by which cmfb follows vbn. Each phase one pair of refresh caps, charged between vcm and vbn, is put across the sense caps. At 50 fF that conductance, about 0.5 uS at 5.12 MHz, was no larger than that of cmfb's gate capacitance (3.6 pF with the wider sinks) at 20 kHz, so cmfb kept little of vbn's ripple and the output common mode took the difference. The refresh caps are now 300 fF, which gives about 3 uS.
 3. The frozen bench left the refresh out. It held cmfb through 1 Gohm, so the common-mode rejection that it printed was the sense caps' alone. The switched integrator gave -16.0 dB of output common mode for the ripple at ss_hot_plow before the change, where the frozen bench gave -2.0 dB. benches/psrr.sp now puts the refresh in as its average conductance, 326 kohm from cmfb to the refresh's fixed point. With the changes above, the switched integrator gives -48.3 dB at tt and -35.1 dB at ss_hot_plow, and the frozen bench with the refresh conductance 50.6 dB at tt and 43.1 dB at ss_hot_plow.
 
-The differential supply rejection without mismatch on the extracted integrator rose from 60.7 to 65.7 dB to 83.1 to 86.2 dB at the signed-off corners, and from 43.8 to 73.0 dB to 73.3 to 89.1 dB at the five crossings. The asymmetry of the drawn block had turned the common-mode ripple into a differential one. The project rows supply_rejection_nominal (psrr_db, at least 50 dB) and supply_rejection_cm (psrr_cm_db, at least 40 dB) hold both figures at every corner on the extracted integrator without mismatch. At ss_cold_plow the common-mode rejection is 39.0 dB on the schematic and on the extracted integrator, 1 dB short of the row's 40 dB. What carries the supply there is not traced yet. The miss stays listed in signoff/pending, and the crossings are rerun on the next drawing of the integrator.
+The average conductance is a model of the refresh. Against clocked runs of the integrator on the schematic (2.56 MHz clock, alternating decisions, 20 mV at 20 kHz on vdda, the output common mode sampled at the end of each phase and fitted to a sine, scratch runs with R4 of 120 squares against the 115 of the design) it read within 2 dB with 50 fF refresh caps. With 300 fF it reads 3 to 8 dB high: the clocked runs gave 48.2, 44.8, 44.7 and 50.8 dB at tt, ss_hot, ss_cold and ff_cold, and 36.0, 35.0 and 38.7 dB at ss_cold_plow, ss_hot_plow and ff_hot_lv, where the bench gives 39.0, 43.1 and 44.2 dB. What remains there is a ratio error: the tail units, whose Vsd moves with vdda, the loads, whose cascode gate XN4 still follows the supply in triode at those crossings, and XP6, which feeds vbn, change their currents by different fractions, and the CMFB sinks take the difference. Splitting the ota1 sinks 15 on vbn and 15 on cmfb a side added 1.7 to 1.9 dB in the clocked runs and was not taken. The psrr bench stays an .ac bench, because a clocked run a corner would cost several minutes; its figure at the crossings is read with the clocked figures beside it.
+
+The differential supply rejection without mismatch on the extracted integrator rose from 60.7 to 65.7 dB to 83.1 to 86.2 dB at the signed-off corners, and from 43.8 to 73.0 dB to 73.3 to 89.1 dB at the five crossings. The asymmetry of the drawn block had turned the common-mode ripple into a differential one. The project rows supply_rejection_nominal (psrr_db, at least 50 dB) and supply_rejection_cm (psrr_cm_db, at least 40 dB) hold both figures at every corner on the extracted integrator without mismatch. At the crossings with low passives the common-mode rejection misses 40 dB: 39.0 dB at ss_cold_plow on the bench, and 35.0 to 38.7 dB at the three low-passive crossings in the clocked runs. These misses stay listed in signoff/pending, and the crossings are rerun on the next drawing of the integrator.
 
 3.4 Noise of ota1
 ~~~~~~~~~~~~~~~~~

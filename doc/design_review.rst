@@ -173,7 +173,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - Low resistors and capacitors at 1.62 V raise the bias current 1.6 times and take the ota1 loads out of saturation, so settling and supply rejection miss at two and three crossings outside the signed-off corners
      - medium
      - Current-source units of both OTAs and the bias three times wider, cascode gates re-centred, the beta-multiplier core widened; settling and differential supply rejection now met at every crossing (design notes, 3.2)
-     - `make crossings` on the schematic and on the extracted integrator; ota1_headroom row; the common-mode rejection at ss_cold_plow (39.0 dB against 40) is listed in signoff/pending
+     - `make crossings` on the schematic and on the extracted integrator; ota1_headroom row; the common-mode rejection at the low-passive crossings (39.0 dB on the psrr bench, 35.0 to 38.7 dB in clocked runs, against 40) is listed in signoff/pending
    * - S1 (signed-off)
      - The sndr row read one signal phase, 0.64 dB above its limit at the worst phase, and the model left out the trim DAC, bias, reference and distortion terms of the noise budget
      - high
@@ -203,7 +203,7 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - ss and ff at 85 C and 1.62 V with low passives miss settling and supply rejection
      - high
      - As M4; ota1 keeps 50 mV of margin over 0.6 to 1.7 times the bias current at every corner and crossing. Pending: the fifth locked corner after the redraw
-     - ota1_headroom row; `make crossings`; crossings_low_passives in signoff/pending for the common-mode miss at ss_cold_plow
+     - ota1_headroom row; `make crossings`; crossings_low_passives in signoff/pending for the common-mode misses at the low-passive crossings
    * - L1 (signed-off)
      - layout/integrator1.tcl is a general row placer and channel router of 534 lines
      - medium

@@ -119,7 +119,7 @@ The modulator configuration simulates the extracted netlist with the fingers of 
 
 ## 4. Bench run times
 
-The run times below are wall times of each bench run, from the CI run of commit b3843c9 on a clean clone, in which the benches of all four corners run side by side on an 8-core machine, eight at a time. .ci/run prints every run's time and their sum in bench-minutes, faults included. The whole CI run took 38.5 minutes (2312 s), against an aim of 30: 27 minutes for the rows of becnotch, 9 minutes for its five planted faults, 2.5 minutes for integrator1, and under a minute for the layout and tests. The bench time was 190 bench-minutes, against a budget of 130 (157 of spec rows and 29 of faults on becnotch, 5 on integrator1). The CI run before these benches were merged took 279 bench-minutes of spec rows and 63 of faults, and 66 minutes of wall time. The sign-off run of commit d983b09 named in section 2 took 164 bench-minutes on becnotch (139 of spec rows, 25 of faults), 79 of them in the modulator bench, whose block runs now hold the noise runs (4 to 10 s a corner). The sign-off run of e0259ef, which names the figures of section 2, took 276 bench-minutes on becnotch while the crossings and the stretch study shared the machine, so its times are not comparable. The table keeps the clean-clone CI times of b3843c9.
+The run times below are wall times of each bench run, from the CI run of commit b3843c9 on a clean clone, in which the benches of all four corners run side by side on an 8-core machine, eight at a time. .ci/run prints every run's time and their sum in bench-minutes, faults included. The whole CI run took 38.5 minutes (2312 s), against an aim of 30: 27 minutes for the rows of becnotch, 9 minutes for its five planted faults, 2.5 minutes for integrator1, and under a minute for the layout and tests. The bench time was 190 bench-minutes, against a budget of 130 (157 of spec rows and 29 of faults on becnotch, 5 on integrator1). The CI run before these benches were merged took 279 bench-minutes of spec rows and 63 of faults, and 66 minutes of wall time. The sign-off run of commit d983b09 named in section 2 took 164 bench-minutes on becnotch (139 of spec rows, 25 of faults), 79 of them in the modulator bench, whose block runs now hold the noise runs (4 to 10 s a corner). The clean-clone CI run of commit 8f61387, with the figures of section 2, took 48 minutes of wall time (2891 s) and 267 bench-minutes: the modulator bench 128 (29 to 36 minutes a corner, against 20 to 27), trim_top 35, calibration 21, resonator_fit 10, cmfb_recovery 11 and the faults 32. The transient decks run about 1.5 times longer since ota1, ota2 and the bias were resized and the CMFB refresh caps made 300 fF, and the cause is not traced yet. A two-core machine would need about 134 minutes, beyond CI's 120. The table keeps the clean-clone CI times of b3843c9.
 
 | Bench | Per corner | Bench-minutes |
 |---|---|---|
