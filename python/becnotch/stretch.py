@@ -6,7 +6,6 @@ import pickle
 import re
 import sys
 import time
-import tomllib
 from multiprocessing import Pool
 from pathlib import Path
 from types import SimpleNamespace
@@ -15,8 +14,6 @@ import numpy as np
 
 from becnotch import model
 from becnotch import modelbench as mb
-
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "becnotch.limits.toml"
 
 DBFS     = -6.0
 DELTA    = 0.005
@@ -42,56 +39,24 @@ ATTEMPTS = {
 
 
 # ---------------------------------------------------------------- block fits
-FITTED_LINE = re.compile(r"^# (\w+) fitted in \d+ s: (.*)$")
-TEMP_LINE   = re.compile(r"^\.temp\s+(\S+)", re.M | re.I)
-
-
-def fitted_from_log(path):
-    """Block fits as the modulator bench logged them, to six digits."""
-    fitted = {}
-    for line in Path(path).read_text().splitlines():
-        match = FITTED_LINE.match(line)
-        if not match:
-            continue
-        part = fitted.setdefault(match.group(1), {})
-        for item in match.group(2).split(", "):
-            *keys, value = item.split()
-            table = part
-            for key in keys[:-1]:
-                table = table.setdefault(key, {})
-            table[keys[-1]] = float(value)
-    return fitted
-
-
-def corner_temp(folder, name):
-    header = folder / "header.spice"
-    if header.is_file():
-        match = TEMP_LINE.search(header.read_text())
-        if match:
-            return float(match.group(1))
-    with open(LIMITS, "rb") as handle:
-        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    if name not in corners:
-        raise RuntimeError(f"no temperature for {name}: no header.spice and no corner in {LIMITS}")
-    return float(corners[name]["temp"])
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)", re.M | re.I)
 
 
 def corner_fits(fits, name):
-    """Fitted blocks of one corner, from fitted.pkl or a modulator bench folder."""
+    """Fitted blocks and temperature of one corner from a modulator bench folder."""
     folder = Path(fits) / name
-    if (folder / "fitted.pkl").is_file():
-        with open(folder / "fitted.pkl", "rb") as handle:
-            fitted = pickle.load(handle)
-        source = folder / "fitted.pkl"
-    elif (folder / "command.log").is_file():
-        fitted = fitted_from_log(folder / "command.log")
-        source = folder / "command.log"
-    else:
-        raise RuntimeError(f"{folder} holds neither fitted.pkl nor command.log")
+    source = folder / "fitted.pkl"
+    if not source.is_file():
+        raise RuntimeError(f"{folder} holds no fitted.pkl; rerun the modulator bench")
+    with open(source, "rb") as handle:
+        fitted = pickle.load(handle)
     missing = [part for part in PARTS if part not in fitted]
     if missing:
         raise RuntimeError(f"{source} lacks the fits of {', '.join(missing)}")
-    return fitted, SimpleNamespace(name=name, temp=corner_temp(folder, name)), source
+    match = TEMP_LINE.search((folder / "header.spice").read_text())
+    if not match:
+        raise RuntimeError(f"{folder / 'header.spice'} sets no .temp")
+    return fitted, SimpleNamespace(name=name, temp=float(match.group(1))), source
 
 
 def budget(fitted, corner, chopped):
