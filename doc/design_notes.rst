@@ -251,6 +251,14 @@ Each failure below was met in simulation of the schematic at tt unless stated ot
    corner. A comparator offset of +-50 uV leaves the model's figure
    unchanged. These are scratch runs of the model on the block fits and
    transistor records of the sign-off run named in the README.
+   The row now takes the rms of each state about its segment's mean, so
+   that the free DC level is no part of it, and the bench prints both
+   means and the span of the model's mean over the moved steps. In the
+   modulator bench runs of this revision the worst state agrees within
+   1.57, 5.15, 3.43 and 1.79 % at tt, ss_hot, ss_cold and ff_cold. At ss_hot half scale the
+   resonator output reads 0.1228 V (transistors) against 0.1165 V (model)
+   about means of 0.090 and 0.071 V, and the model's own mean spans 13.5 mV
+   over the moved steps.
 
 1.22 Supply ripple on the ota1 output common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -4,7 +4,7 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before circuit design, and again after the first circuit was assembled and after the plan was revised. Findings O1 to B4 come from the first review, R1 to R7 from the review of the first circuit, V1 to V4 from the review of the revised plan, the next three rows from a second reading of the plan, and M1 to M4 from the work on corners, mismatch and the drawn first integrator. The rows from S1 on come from the review of the signed-off modulator, whose switch finding S1 and layout findings L1 to L5 are named apart from the S1 and L1 to L4 of the first review. The table below lists each finding with its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it. Pending means that the part which covers the finding is not built yet.
+The plan was reviewed before circuit design, and again after the first circuit was assembled and after the plan was revised. Findings O1 to B4 come from the first review, R1 to R7 from the review of the first circuit, V1 to V4 from the review of the revised plan, the next three rows from a second reading of the plan, and M1 to M4 from the work on corners, mismatch and the drawn first integrator. The rows from S1 on come from the review of the signed-off modulator, whose switch finding S1 and layout findings L1 to L5 are named apart from the S1 and L1 to L4 of the first review. W1 to W6 come from the review of the whole-range revision and T1 to T4 from the review of the three-level plan. The table below lists each finding with its failing case, its severity, the fix taken into the plan and the bench, row or test that covers it. Pending means that the part which covers the finding is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +239,53 @@ The plan was reviewed before circuit design, and again after the first circuit w
      - for the plan
      - Every term measured. A re-tuned P(z) (c2/w 0.68 on the bound of 1.5) gained 0.16 dB in the mean at the worst corner with every term in, below the 0.3 dB that would pay, and was not taken (design notes, 2.7). ota1's flicker halved by longer sinks and a larger pair. The stretch row's analysis and three attempts on the model (re-tuned P(z), quieter ota1 with its flicker chopped, 3-level quantiser) are recorded; the best, 3 levels with the flicker chopped, reaches 80.0 to 80.2 dB in the mean and 79.5 to 79.7 dB at the worst phase (design notes, 3.5)
      - sndr row at the worst phase; sndr_stretch printed; `make stretch`
+   * - W1
+     - The worst of 12 signal phases is 74.11 dB at ss_hot against 74 dB, and a one-bit loop of this NTF with 0.5 % C1a/C1b mismatch reads 74.96 dB at its worst phase at ideal parameters
+     - high
+     - Pending: a three-level quantiser, two comparators at +-58 mV and a middle DAC level, with a one-bit mode for the calibration search
+     - Pending: sndr row in three-level mode, the one-bit mode's figure printed beside it
+   * - W2
+     - A middle DAC level away from the midpoint of the other two by 3e-4 of a full step costs 1.5 dB, and by 1e-3 costs 8 dB
+     - high
+     - Pending: both reference-side plates tied to the reference midpoint on the delayed phase through a bootstrapped switch
+     - Pending: project row middle_level_error at every corner and over the mismatch samples
+   * - W3
+     - loop_agreement compared the rms of the resonator output with its mean in it, and that mean follows the loop's history at a DC input (10.55 % at ss_hot)
+     - medium
+     - The row judges the rms of each state about its segment's mean; both means and the model's own span of the mean over input steps moved by -4 to +4 phases are printed
+     - loop_agreement; tests/test_modelbench.py
+   * - W4
+     - Both resonator accumulators fit a hold of 1.0005 to 1.0011, which puts the fitted pole at fs/2 outside the unit circle, and the integrator's pole fits 1.00024 at ss_cold
+     - medium
+     - Pending: the charge path behind the resonator's terms found by a block run, and a settling-residue term in the integrator fit
+     - Pending
+   * - W5
+     - 130 bench-minutes is out of reach with the modulator deck at trtol = 1, and a fifth corner does not fit in 200
+     - for the plan
+     - The budget is 200 bench-minutes at four corners; the low-passive crossings stay a recorded make target and ota1_headroom holds the bias spread at every corner
+     - .ci/run prints the bench-minute total
+   * - W6
+     - The README's bench-time section quotes a loaded run
+     - low
+     - Pending: the clean figures of the next full CI run
+     - README, section 4
+   * - T1
+     - A threshold of 0.15 of the reference converted without kr gives 90 mV at the comparator, where the loop loses about 5 dB
+     - high
+     - Pending: taps at 0.9 V +- 29 mV (Vth 58 mV), rows holding 45 to 75 mV
+     - Pending: threshold_hi and threshold_lo
+   * - T2
+     - cal_ctrl's counter of equal bits would reset a working three-level loop, whose bit stays low for 1401 decisions at zero input
+     - high
+     - Pending: cal_ctrl takes low1 and low2 and counts runs of equal nonzero levels in three-level mode
+     - Pending: logic_bench cases in three-level mode
+   * - T3
+     - The middle level's error was defined as absolute charge, which an input offset moves at every level alike
+     - medium
+     - Pending: the error against the midpoint of the other two levels, from a deck of its own
+     - Pending: middle_level_error
+   * - T4
+     - The three-level additions would take CI from 199 to 215 to 250 bench-minutes
+     - medium
+     - Pending: the middle-level samples in one short deck, the one-bit transistor run a make target
+     - Pending: the bench-minute total of .ci/run

@@ -169,3 +169,35 @@ def test_inband_power_of_white_and_flicker():
     assert white == pytest.approx(2.56e-4 * 20e3 / 2.56e6)
     flicker = modelbench.inband({"white_var": 0.0, "flicker_k": 1.0})
     assert flicker == pytest.approx(np.log(20e3 / (5.12e6 / 65536)))
+
+
+# ---------------------------------------------------------------- closed-loop comparison
+def test_shifted_moves_the_step_both_ways_and_holds_the_ends():
+    u = np.r_[np.zeros(5), np.full(5, 0.3)]
+    later = modelbench.shifted(u, 2)
+    earlier = modelbench.shifted(u, -3)
+    assert list(np.flatnonzero(later)) == list(range(7, 10))
+    assert list(np.flatnonzero(earlier)) == list(range(2, 10))
+    assert earlier[-1] == 0.3 and later[0] == 0.0
+    assert np.array_equal(modelbench.shifted(u, 0), u)
+
+
+def test_closed_loop_judges_the_rms_about_each_segment_mean(tmp_path, monkeypatch, capsys):
+    count = modelbench.SEGMENT_PHASES
+    ripple = 0.1 * np.where(np.arange(2 * count) % 2 == 0, 1.0, -1.0)
+    seen = {"u": np.zeros(2 * count), "x1": ripple.copy(), "r": ripple + 0.05}
+
+    # the model has the same ripple about another mean, and 20 % more of it
+    # in the resonator output of the half-scale segment
+    def run(images, params, u, folder, name):
+        r = ripple - 0.02
+        r[count:] *= 1.2
+        return {"x1": ripple + 0.01, "r": r}
+
+    monkeypatch.setattr(modelbench, "closed_loop_run", run)
+    modelbench.closed_loop(None, {}, seen, tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["loop_agreement_pct"]) == pytest.approx(20.0, rel=1e-4)
+    assert float(printed["r_sampled_zero_mean_v"]) == pytest.approx(0.05)
+    assert float(printed["model_r_zero_mean_v"]) == pytest.approx(-0.02)
+    assert float(printed["model_r_half_mean_span_v"]) == pytest.approx(0.0, abs=1e-12)

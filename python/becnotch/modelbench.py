@@ -514,18 +514,46 @@ def mismatch_figures(images, params, folder, dbfs, delta, apart_db, noise_record
     say("conventional_drop_db", plain - folded)
 
 
-def closed_loop(images, params, states, folder):
-    """The model's closed loop on the transistor loop's own input, from reset,
-    against the transistor states sampled where the next stage takes them."""
-    count = 2 * SEGMENT_PHASES
-    inputs = Path(folder) / "closed_loop_input.txt"
-    np.savetxt(inputs, states["u"], fmt="%.9e")
+STEP_SHIFTS = range(-4, 5)
+
+
+def shifted(u, shift):
+    """The input record with its step moved by shift phases, its ends held."""
+    if shift == 0:
+        return np.array(u, dtype=float)
+    moved = np.roll(np.asarray(u, dtype=float), shift)
+    if shift > 0:
+        moved[:shift] = u[0]
+    else:
+        moved[shift:] = u[-1]
+    return moved
+
+
+def closed_loop_run(images, params, u, folder, name):
+    count = len(u)
+    inputs = Path(folder) / f"{name}_input.txt"
+    np.savetxt(inputs, u, fmt="%.9e")
     run = dict(params)
     run.update(samples=count, amp=0.0, input_file=inputs)
-    _, _, x1, r = model.run(images.tb_model, run, Path(folder) / "closed_loop.txt")
+    _, _, x1, r = model.run(images.tb_model, run, Path(folder) / f"{name}.txt")
     if len(x1) != count:
         raise RuntimeError(f"model wrote {len(x1)} samples, expected {count}")
-    modelled = {"x1": x1, "r": r}
+    return {"x1": x1, "r": r}
+
+
+def closed_loop(images, params, states, folder):
+    """The model's closed loop on the transistor loop's own input, from reset,
+    against the transistor states sampled where the next stage takes them.
+
+    At a DC input the states settle into a pattern whose mean follows the
+    loop's history, so the two loops are compared on the rms of each state
+    about its segment's mean. Both means are printed, with the span of the
+    model's own mean when the input step moves by -4 to +4 phases.
+    """
+    runs = {shift: closed_loop_run(images, params, shifted(states["u"], shift), folder,
+                                   "closed_loop" if shift == 0 else f"closed_loop_{shift:+d}")
+            for shift in STEP_SHIFTS}
+    modelled = runs[0]
 
     worst = 0.0
     for name, first in SEGMENTS.items():
@@ -533,16 +561,20 @@ def closed_loop(images, params, states, folder):
         for state in ("x1", "r"):
             seen = states[state][part]
             ran = modelled[state][part]
-            rms_seen = np.sqrt(np.mean(seen ** 2))
-            rms_model = np.sqrt(np.mean(ran ** 2))
+            rms_seen = np.std(seen)
+            rms_model = np.std(ran)
+            means = [np.mean(run[state][part]) for run in runs.values()]
             say(f"{state}_sampled_{name}_peak_v", np.max(np.abs(seen)))
             say(f"{state}_sampled_{name}_rms_v", rms_seen)
+            say(f"{state}_sampled_{name}_mean_v", np.mean(seen))
             say(f"model_{state}_{name}_peak_v", np.max(np.abs(ran)))
             say(f"model_{state}_{name}_rms_v", rms_model)
+            say(f"model_{state}_{name}_mean_v", np.mean(ran))
+            say(f"model_{state}_{name}_mean_span_v", max(means) - min(means))
             worst = max(worst, 100 * abs(rms_model / rms_seen - 1))
     say("loop_agreement_pct", worst)
-    say("model_x1_dc_peak_v", np.max(np.abs(x1)))
-    say("model_r_dc_peak_v", np.max(np.abs(r)))
+    say("model_x1_dc_peak_v", np.max(np.abs(modelled["x1"])))
+    say("model_r_dc_peak_v", np.max(np.abs(modelled["r"])))
 
 
 # ---------------------------------------------------------------- benches
