@@ -519,12 +519,10 @@ STEP_SHIFTS = range(-4, 5)
 
 def shifted(u, shift):
     """The input record with its step moved by shift phases, its ends held."""
-    if shift == 0:
-        return np.array(u, dtype=float)
     moved = np.roll(np.asarray(u, dtype=float), shift)
     if shift > 0:
         moved[:shift] = u[0]
-    else:
+    elif shift < 0:
         moved[shift:] = u[-1]
     return moved
 
@@ -551,7 +549,7 @@ def closed_loop(images, params, states, folder):
     model's own mean when the input step moves by -4 to +4 phases.
     """
     runs = {shift: closed_loop_run(images, params, shifted(states["u"], shift), folder,
-                                   "closed_loop" if shift == 0 else f"closed_loop_{shift:+d}")
+                                   f"closed_loop_{shift:+d}")
             for shift in STEP_SHIFTS}
     modelled = runs[0]
 
